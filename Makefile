@@ -1,0 +1,62 @@
+# nowell-rail: build and test targets; everything generated goes under build/
+NGSPICE   ?= ngspice
+VERILATOR ?= verilator
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+
+IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
+SEQ_DIR        := build/seq
+LOGIC_DIR      := build/logic
+
+SIGNOFF ?= signoff
+PDK     ?= sky130A
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test check-kit seq test-seq logic test-names
+
+all: seq
+
+check-kit:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
+	@test -d "$(PDK_ROOT)/$(PDK)/libs.tech/combined" || { echo "error: no process kit '$(PDK)' under PDK_ROOT (this macro is built on sky130A)"; exit 1; }
+	@test "$(PDK)" = sky130A || { echo "error: kit '$(PDK)' is not the macro's kit (sky130A)"; exit 1; }
+
+# the regulator at one corner (default tt), 50 uA and 5 mA, no mismatch samples
+sim: check-kit seq
+	@grep -q '^name = "$(CORNER)"' signoff/ldo.limits.toml || { echo "error: no corner '$(CORNER)'; corners are: $$(sed -n 's/^name = \"\([a-z_]*\)\"$$/\1/p' signoff/ldo.limits.toml | sed -n '1,5p' | tr '\n' ' ')"; exit 1; }
+	$(SIGNOFF) sim signoff/ldo.toml regulation --corner $(CORNER) --samples 0
+
+# the whole sign-off, every configuration in signoff/
+test: check-kit seq test-names
+	@status=0; for c in $(CONFIGS); do \
+	  $(SIGNOFF) run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; exit $$status
+
+# wrong corner and kit names must stop with a clear message
+test-names:
+	sh tests/names.sh
+
+seq: $(SEQ_DIR)/ldo_seq.so
+
+# vlnggen names its output after a .v source, and stops if an inputs.h lies in its folder:
+# build from a fresh folder and a .v copy read as SystemVerilog (-sv); it exits 0 on failure too
+$(SEQ_DIR)/ldo_seq.so: rtl/ldo_seq.sv
+	$(VERILATOR) --lint-only -Wall $<
+	rm -rf $(SEQ_DIR)
+	mkdir -p $(SEQ_DIR)
+	cp $< $(SEQ_DIR)/ldo_seq.v
+	cd $(SEQ_DIR) && $(NGSPICE) vlnggen -- -sv -j 1 ldo_seq.v > vlnggen.log 2>&1
+	test -f $@ || { tail -n 20 $(SEQ_DIR)/vlnggen.log; exit 1; }
+
+test-seq: $(LOGIC_DIR)/ldo_seq_reset_tb
+	$(VVP) -n $<
+
+logic: $(LOGIC_DIR)/ldo_seq_tb
+	@$(VVP) -n $<
+
+$(LOGIC_DIR)/%: tests/%.sv rtl/ldo_seq.sv
+	@mkdir -p $(LOGIC_DIR)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $^

@@ -1,0 +1,127 @@
+* ldo_pgcmp: PGOOD comparator, xhigh_po divider, sampled PMOS StrongARM, SR latch
+.subckt ldo_pgcmp VIN VSS VOUT VREF CLK CMP_EN CMP
+
+* divider: 46 equal segments, tap 25/46 = 0.6/1.104 of VOUT, 25.2 kohm each
+XR01 D1 D0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR02 D2 D1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR03 D3 D2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR04 D4 D3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR05 D5 D4 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR06 D6 D5 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR07 D7 D6 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR08 D8 D7 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR09 D9 D8 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR10 D10 D9 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR11 D11 D10 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR12 D12 D11 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR13 D13 D12 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR14 D14 D13 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR15 D15 D14 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR16 D16 D15 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR17 D17 D16 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR18 D18 D17 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR19 D19 D18 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR20 D20 D19 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR21 D21 D20 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR22 D22 D21 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR23 D23 D22 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR24 D24 D23 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR25 TAP D24 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR26 D26 TAP VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR27 D27 D26 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR28 D28 D27 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR29 D29 D28 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR30 D30 D29 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR31 D31 D30 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR32 D32 D31 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR33 D33 D32 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR34 D34 D33 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR35 D35 D34 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR36 D36 D35 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR37 D37 D36 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR38 D38 D37 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR39 D39 D38 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR40 D40 D39 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR41 D41 D40 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR42 D42 D41 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR43 D43 D42 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR44 D44 D43 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR45 D45 D44 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR46 VOUT D45 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+* divider cut; 1 kohm on, 0.07% of the bottom leg
+XMdiv D0 CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
+
+* enable inverter
+XMenp ENB CMP_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMenn ENB CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+
+* clock chain: CLKB = CLK nor ENB; CK1 (comparator) three stages later; SW = CLKB nor N5
+XMc1p C1M CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMc2p CLKB ENB C1M VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMc1n CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMc2n CLKB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+* N2, N3: long L, the delay that opens SW before the comparator evaluates
+XMi2p N2 CLKB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMi2n N2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMi3p N3 N2 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMi3n N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMi4p CK1 N3 VIN VIN sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0 nrs=0
+XMi4n CK1 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMi5p N5 CK1 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMi5n N5 CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMs1p S1M CLKB VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMs2p SW N5 S1M VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMs1n SW CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMs2n SW N5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+
+* input samplers: the comparator's kickback stays on the hold capacitors
+XMst HT SW TAP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMsr HR SW VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+* hold capacitors, about 0.5 pF each
+XCht HT VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XChr HR VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+
+* StrongARM, PMOS input, evaluates while CK1 is low
+XMt T CK1 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
+* input pair: lvt for headroom at 1.62 V, -40 C; W L = 24 um2, 3 sigma about 9 mV
+XM1 P1 HT T VIN sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 nrd=0 nrs=0
+XM2 P2 HR T VIN sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 nrd=0 nrs=0
+* regenerative pair; standard Vt so that P integrates to about 1 V first
+XM3 O1 O2 P1 VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
+XM4 O2 O1 P2 VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
+XM5 O1 O2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+XM6 O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+* reset to VSS while CK1 is high
+XMrp1 P1 CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMrp2 P2 CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMro1 O1 CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMro2 O2 CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+
+* SR latch: O2 (tap above VREF) sets, O1 resets, ENB clears
+XMq1p Q1M O1 VIN VIN sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
+XMq2p Q2M QB Q1M VIN sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
+XMq3p Q ENB Q2M VIN sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
+XMq1n Q O1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMq2n Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMq3n Q ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMb1p B1M O2 VIN VIN sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
+XMb2p QB Q B1M VIN sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
+XMb1n QB O2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMb2n QB Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+* output
+XMop CMP QB VIN VIN sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0 nrs=0
+XMon CMP QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+
+* wire-load estimates
+Cw1 TAP VSS 5f
+Cw2 HT VSS 5f
+Cw3 HR VSS 5f
+Cw4 T VSS 5f
+Cw5 P1 VSS 3f
+Cw6 P2 VSS 3f
+Cw7 O1 VSS 3f
+Cw8 O2 VSS 3f
+Cw9 CK1 VSS 5f
+Cw10 SW VSS 3f
+Cw11 CMP VSS 5f
+.ends
