@@ -10,8 +10,8 @@ Cref vref 0 0.6p
 * CLK: 1 MHz, 1 ns edges, falling at 0.5 us + k us
 Vclk_in clk_in 0 PWL(0 0 0.5u 0 0.501u {vdd} 0.999u {vdd} 1u 0) r=0
 Xclk clk_in 0 0 vlog vlog clk sky130_fd_sc_hd__inv_2
-* CMP_EN high from the start, low at 62 us
-Ven_in en_in 0 PWL(0 0 62u 0 62.001u {vdd})
+* CMP_EN high from the start, low at 60 us
+Ven_in en_in 0 PWL(0 0 60u 0 60.001u {vdd})
 Xen en_in 0 0 vlog vlog cmp_en sky130_fd_sc_hd__inv_2
 Xdut vin 0 vout vref clk cmp_en cmp ldo_pgcmp
 * next stage: a kit gate
@@ -34,7 +34,7 @@ let cmp_off = -1
 meas tran cmp_hi find v(cmp) at=4.9u
 meas tran tcmp when v(cmp)={half} fall=1 td=5u
 meas tran trise when v(cmp)={half} rise=1 td=58u
-meas tran cmp_off find v(cmp) at=63u
+meas tran cmp_off find v(cmp) at=61u
 let kfall = floor((tcmp - 0.5u)/1u) + 1
 let kfall_r = floor((trise - 0.5u)/1u) + 1
 meas tran tedge when v(clk)={half} fall=$&kfall
@@ -45,8 +45,8 @@ let ivin = -i(Vin)
 let ivout = -i(Vout)
 meas tran ivin_avg avg ivin from=1u to=5u
 meas tran ivout_avg avg ivout from=1u to=5u
-meas tran ipd_vin avg ivin from=63u to=65u
-meas tran ipd_vout avg ivout from=63u to=65u
+meas tran ipd_vin avg ivin from=62u to=65u
+meas tran ipd_vout avg ivout from=62u to=65u
 * kickback on VREF, peak deviation over two periods
 let dref = abs(v(vref) - v(vref_src))
 meas tran kick max dref from=2u to=4u

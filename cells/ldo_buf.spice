@@ -4,11 +4,12 @@
 * resistor load: low gain, pole above 30 MHz, output swings up to VIN
 XM1 CSO IN CSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.007 nrs=0.007 $ wide: gate near the mirror level
 XM2 CSS LOOP_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.014 nrs=0.014 $ cut while loop_en low
-XR1 VIN CSO VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm
+XR1 VIN CSO VSS sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5 kohm
 
 * source follower
-* W/L 800 keeps its drop below 0.5 V at 40 uA, ss, -40 C; body tied to its source
-XM4 FD CSO PG PG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=280 nf=28 ad=43.5 as=43.5 pd=308.7 ps=308.7 nrd=0.0005 nrs=0.0005
+* W/L 1200 keeps PG down to 0.65 V at 40 uA, ss, -40 C, with the CS stage at its floor; body tied to its source.
+* L = 0.5, not 0.35: at ff, 125 C the shorter device leaks 30 uA with its gate 0.1 V above PG.
+XM4 FD CSO PG PG sky130_fd_pr__pfet_01v8_lvt L=0.5 W=600 nf=60 ad=89.9 as=89.9 pd=641.58 ps=641.58 nrd=0.00023 nrs=0.00023
 XM5 PG VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=160 nf=40 ad=24.36 as=24.36 pd=180.18 ps=180.18 nrd=0.00088 nrs=0.00088 $ 40 units pull-up
 XM6 FD VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=160 nf=80 ad=23.78 as=23.78 pd=187.78 ps=187.78 nrd=0.00088 nrs=0.00088 $ 80 units: PG falls no faster than its pull-up lifts it
 

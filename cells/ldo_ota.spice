@@ -25,8 +25,8 @@ XM6 MIR VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 * compensation
 * Cc 2 pF: zero of the Cc path below crossover at 50 uA
 XCC VOUT CG sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
-* 50 pF MOS capacitor: the Cc loop's dominant pole, crossover below the PG pole at 5 mA
-XCO VSS OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=300 nf=15 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0
+* 100 pF MOS capacitor: the Cc loop's dominant pole, crossover below the PG pole at 5 mA
+XCO VSS OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=600 nf=30 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0
 
 * preset
 * While PRE is high the output is tied to the mirror node, so it waits near the CS stage's

@@ -52,12 +52,12 @@ XR46 VOUT D45 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
 XMdiv D0 CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
 
 * enable inverter
-XMenp ENB CMP_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMenp ENB CMP_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
 XMenn ENB CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 
 * clock chain: CLKB = CLK nor ENB; CK1 (comparator) three stages later; SW = CLKB nor N5
-XMc1p C1M CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
-XMc2p CLKB ENB C1M VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMc1p C1M CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMc2p CLKB ENB C1M VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
 XMc1n CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMc2n CLKB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 * N2, N3: long L, the delay that opens SW before the comparator evaluates
@@ -65,24 +65,24 @@ XMi2p N2 CLKB VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.244 as=0.244 
 XMi2n N2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMi3p N3 N2 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
 XMi3n N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
-XMi4p CK1 N3 VIN VIN sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0 nrs=0
+XMi4p CK1 N3 VIN VIN sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0 nrs=0
 XMi4n CK1 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
 XMi5p N5 CK1 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
 XMi5n N5 CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
-XMs1p S1M CLKB VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
-XMs2p SW N5 S1M VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMs1p S1M CLKB VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMs2p SW N5 S1M VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
 XMs1n SW CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMs2n SW N5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 
 * input samplers: the comparator's kickback stays on the hold capacitors
-XMst HT SW TAP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
-XMsr HR SW VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMst HT SW TAP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMsr HR SW VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 * hold capacitors, about 0.5 pF each
 XCht HT VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XChr HR VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * StrongARM, PMOS input, evaluates while CK1 is low
-XMt T CK1 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
+XMt T CK1 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 * input pair: lvt for headroom at 1.62 V, -40 C; W L = 24 um2, 3 sigma about 9 mV
 XM1 P1 HT T VIN sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 nrd=0 nrs=0
 XM2 P2 HR T VIN sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 nrd=0 nrs=0
@@ -91,26 +91,34 @@ XM3 O1 O2 P1 VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 
 XM4 O2 O1 P2 VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
 XM5 O1 O2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 XM6 O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-* reset to VSS while CK1 is high
+* reset to VSS while CK1 is high; T too, so that the pair's channel charge is gone before SW closes
+XMrt T CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMrp1 P1 CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMrp2 P2 CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMro1 O1 CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMro2 O2 CK1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 
-* SR latch: O2 (tap above VREF) sets, O1 resets, ENB clears
-XMq1p Q1M O1 VIN VIN sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
-XMq2p Q2M QB Q1M VIN sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
-XMq3p Q ENB Q2M VIN sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
-XMq1n Q O1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
-XMq2n Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
-XMq3n Q ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
-XMb1p B1M O2 VIN VIN sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
-XMb2p QB Q B1M VIN sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
-XMb1n QB O2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
-XMb2n QB Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+* equal buffers on O1, O2: the same load on both sides whatever the latch holds
+XMbsp SB O2 VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMbsn SB O2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+XMbrp RB O1 VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMbrn RB O1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+* SR latch: SB (tap above VREF) sets, RB resets, CMP_EN low clears
+* Q = SB nand QB
+XMq1p Q SB VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMq2p Q QB VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMq1n Q SB Q1M VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMq2n Q1M QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+* QB = nand(RB, Q, CMP_EN)
+XMb1p QB RB VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMb2p QB Q VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMb3p QB CMP_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMb1n QB RB B1M VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
+XMb2n B1M Q B2M VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
+XMb3n B2M CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0 nrs=0
 * output
-XMop CMP QB VIN VIN sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0 nrs=0
-XMon CMP QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMop CMP QB VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMon CMP QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 
 * wire-load estimates
 Cw1 TAP VSS 5f
@@ -124,4 +132,8 @@ Cw8 O2 VSS 3f
 Cw9 CK1 VSS 5f
 Cw10 SW VSS 3f
 Cw11 CMP VSS 5f
+Cw12 SB VSS 2f
+Cw13 RB VSS 2f
+Cw14 Q VSS 2f
+Cw15 QB VSS 2f
 .ends

@@ -1,0 +1,80 @@
+* wakeup: settling time, overshoot and VOUT at PGOOD from EN rising, whole macro with its sequencer
+.model ldo_seq_model d_cosim simulation="$ROOT/build/seq/ldo_seq.so"
+.include "$ROOT/cells/ldo_logic.spice"
+.include "$ROOT/cells/ldo_top.spice"
+.csparam vdd={vdd}
+
+* supplies; the bench's gates on their own supply, so that VIN's current is the macro's
+Vin vin 0 {vdd}
+Vdrv drv 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 10k
+
+* EN rises at 1 us, CLK at 1 MHz, both through kit inverters
+Ven en_n 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
+Vclk clk_n 0 PWL(0 {vdd} 1n {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd}) r=1n
+Xen en_n 0 0 drv drv en sky130_fd_sc_hd__inv_2
+Xclk clk_n 0 0 drv drv clk sky130_fd_sc_hd__inv_2
+
+Xdut vin 0 vout vref clk en pgood ldo_top
+Xpg pgood 0 0 drv drv pgood_n sky130_fd_sc_hd__inv_2
+
+* load: {iload} with 0.1 V of compliance, and the 100 pF decoupling
+Bload vout 0 I={iload}*min(1, max(V(vout), 0)/0.1)
+Cload vout 0 100p
+
+.control
+set num_threads=1
+save v(vout) v(en) v(pgood) v(xdut.loop_en) i(vin)
+tran 5n 30u
+let tend = 30u
+let half = vdd/2
+let vo = v(vout)
+let ivin = -i(vin)
+
+* EN, loop_en and PGOOD rising: first sample above half of VIN
+let ten = vecmin(time + 1*(v(en) lt half))
+let tloop = vecmin(time + 1*(v(xdut.loop_en) lt half))
+let tpg = vecmin(time + 1*(v(pgood) lt half))
+let pg_end = v(pgood)[length(time) - 1]
+
+* before loop_en: crowbar current and early VOUT (R3); the peak is of
+* clock-period averages, as the logic's edges alone reach 0.5 mA for a nanosecond
+if tloop < tend
+  let pre_run = (time ge ten) * (time lt tloop)
+  let ivin_edge_ma = vecmax(ivin*pre_run)*1e3
+  let vout_before_run = vecmax(vo*pre_run)
+  let ivin_peak_ma = 0
+  let ta = ten
+  while ta + 1u <= tloop
+    let tb = ta + 1u
+    meas tran iclk avg i(vin) from=$&ta to=$&tb
+    if -iclk*1e3 > ivin_peak_ma
+      let ivin_peak_ma = -iclk*1e3
+    end
+    let ta = tb
+  end
+  echo "ivin_peak_ma = $&ivin_peak_ma"
+  echo "ivin_edge_ma = $&ivin_edge_ma"
+  echo "vout_before_run = $&vout_before_run"
+end
+
+* final value: the last whole clock period
+meas tran vfinal avg v(vout) from=29u to=30u
+let outside = abs(vo - vfinal) gt 0.02*vfinal
+let tout = vecmax(time*outside)
+
+* settled: PGOOD rose and is high at the end, VOUT inside 2% for the last 3 clocks at least
+if tpg < tend & pg_end > half & tout < tend - 3u
+  meas tran ten_x when v(en)=$&half rise=1
+  meas tran tpg_x when v(pgood)=$&half rise=1
+  meas tran vpg_x find v(vout) at=$&tpg_x
+  let vout_at_pgood = vpg_x
+  let t_settle_us = (tout - ten_x)*1e6
+  let vout_peak = vecmax(vo*(time ge ten))
+  echo "t_settle_us = $&t_settle_us"
+  echo "vout_peak = $&vout_peak"
+  echo "vout_at_pgood = $&vout_at_pgood"
+end
+.endc
+.end
