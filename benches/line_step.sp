@@ -7,8 +7,8 @@
 * up by 300 mV where that stays within 1.98 V, otherwise down
 .param dvin={vdd + 0.3 <= 1.98 ? 0.3 : -0.3}
 
-* VIN steps at 24 us and back at 34 us
-Vin vin 0 PWL(0 {vdd} 24u {vdd} 25u {vdd + dvin} 34u {vdd + dvin} 35u {vdd})
+* VIN steps at 26 us and back at 36 us
+Vin vin 0 PWL(0 {vdd} 26u {vdd} 27u {vdd + dvin} 36u {vdd + dvin} 37u {vdd})
 Vref vref_src 0 {vref}
 Rref vref_src vref 10k
 
@@ -28,21 +28,21 @@ Cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(pgood)
-tran 5n 40u
+tran 5n 42u
 let half = vdd/2
 let vo = v(vout)
 
 * reference: the clock period before the step
-meas tran vref0 avg v(vout) from=23u to=24u
+meas tran vref0 avg v(vout) from=25u to=26u
 
-* settled before the step: PGOOD high and VOUT within 2% from 20 to 24 us
-let before = (time ge 20u)*(time le 24u)
+* settled before the step: PGOOD high and VOUT within 2% from 22 to 26 us
+let before = (time ge 22u)*(time le 26u)
 let pg_min = vecmin(v(pgood) + 10*(1 - before))
 let dev_before = vecmax(abs(vo - vref0)*before)
 if pg_min > half & dev_before < 0.02*vref0
   let dev = abs(vo - vref0)
-  let dv_edge1_mv = vecmax(dev*(time ge 24u)*(time lt 34u))*1e3
-  let dv_edge2_mv = vecmax(dev*(time ge 34u))*1e3
+  let dv_edge1_mv = vecmax(dev*(time ge 26u)*(time lt 36u))*1e3
+  let dv_edge2_mv = vecmax(dev*(time ge 36u))*1e3
   let dv_mv = max(dv_edge1_mv, dv_edge2_mv)
   echo "dv_mv = $&dv_mv"
   echo "dv_edge1_mv = $&dv_edge1_mv"

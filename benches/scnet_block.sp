@@ -22,6 +22,7 @@ Itail vin tail 10u
 Xinput_fb mirror vfb tail tail sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0
 Xinput_ref mirror vref tail tail sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0
 Vmirror mirror 0 0.5
+* Gear: the trapezoidal rule rings on the switched nodes and biases the averages
 .option method=gear
 .csparam half={vdd/2}
 .csparam vref_value={vref}

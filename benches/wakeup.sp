@@ -72,9 +72,12 @@ if tpg < tend & pg_end > half & tout < tend - 3u
   let vout_at_pgood = vpg_x
   let t_settle_us = (tout - ten_x)*1e6
   let vout_peak = vecmax(vo*(time ge ten))
-  echo "t_settle_us = $&t_settle_us"
   echo "vout_peak = $&vout_peak"
   echo "vout_at_pgood = $&vout_at_pgood"
+* settling to a VOUT outside 3% of 1.2 V is no wake-up
+  if abs(vfinal - 1.2) < 0.036
+    echo "t_settle_us = $&t_settle_us"
+  end
 end
 .endc
 .end

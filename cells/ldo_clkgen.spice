@@ -37,8 +37,7 @@ XNstart2b start2 PH1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XPstart2a start2_stack request_bar VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0
 XPstart2b start2 PH1 start2_stack VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0
 * phase 1 delay chain
-* long L: about 2 ns a stage at ff_cold
-XNdelay1_1 delay1_1 start1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
+XNdelay1_1 delay1_1 start1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 $ long L: about 2 ns a stage at ff, -40 C
 XPdelay1_1 delay1_1 start1 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XNdelay1_2 delay1_2 delay1_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XPdelay1_2 delay1_2 delay1_1 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
@@ -46,8 +45,7 @@ XNdelay1_3 delay1_3 delay1_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.121
 XPdelay1_3 delay1_3 delay1_2 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XNdelay1_4 delay1_4 delay1_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XPdelay1_4 delay1_4 delay1_3 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
-* load like a delay stage input
-XNload1 VSS delay1_4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
+XNload1 VSS delay1_4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 $ load like a delay stage input
 XPload1 VIN delay1_4 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 * phase 1 after three stages
 XNlate1 PH1 delay1_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
@@ -62,8 +60,7 @@ XPearly1bb PH1EB delay1_4 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.121
 XNearly1 PH1E PH1EB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XPearly1 PH1E PH1EB VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0
 * phase 2 delay chain
-* long L: about 2 ns a stage at ff_cold
-XNdelay2_1 delay2_1 start2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
+XNdelay2_1 delay2_1 start2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 $ long L: about 2 ns a stage at ff, -40 C
 XPdelay2_1 delay2_1 start2 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XNdelay2_2 delay2_2 delay2_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XPdelay2_2 delay2_2 delay2_1 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
@@ -71,8 +68,7 @@ XNdelay2_3 delay2_3 delay2_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.121
 XPdelay2_3 delay2_3 delay2_2 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XNdelay2_4 delay2_4 delay2_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XPdelay2_4 delay2_4 delay2_3 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
-* load like a delay stage input
-XNload2 VSS delay2_4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
+XNload2 VSS delay2_4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 $ load like a delay stage input
 XPload2 VIN delay2_4 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 * phase 2 after three stages
 XNlate2 PH2 delay2_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0

@@ -29,9 +29,15 @@ XCC VOUT CG sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 XCO VSS OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=600 nf=30 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0
 
 * preset
-* While PRE is high the output is tied to the mirror node, so it waits near the CS stage's
-* threshold instead of at a rail, and RUN starts without a long slew of the 50 pF node.
-XM9 OUT PRE MIR VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14
+* While PRE is high, 20 uA from XM10 flows into a diode-connected copy of the CS device (XM12, a third
+* of its width), so OUT waits where the CS stage would run 60 uA with the pass device still just off,
+* instead of at a rail, and RUN starts without a long slew of the 100 pF node.
+XM10 PSRC VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=80 nf=20 ad=12.18 as=12.18 pd=90.9 ps=90.9 nrd=0.00175 nrs=0.00175 $ 20 units
+XM11 PSRC PREB OUT VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07
+XM9 OUT PRE CLAMP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07
+XM12 CLAMP CLAMP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.02 nrs=0.02
+XM13 PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.33 nrs=0.33
+XM14 PREB PRE VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.17 nrs=0.17
 
 * wire loads
 Cw_out OUT VSS 10f

@@ -86,9 +86,9 @@ XMt T CK1 VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1
 * input pair: lvt for headroom at 1.62 V, -40 C; W L = 24 um2, 3 sigma about 9 mV
 XM1 P1 HT T VIN sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 nrd=0 nrs=0
 XM2 P2 HR T VIN sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 nrd=0 nrs=0
-* regenerative pair; standard Vt so that P integrates to about 1 V first
-XM3 O1 O2 P1 VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
-XM4 O2 O1 P2 VIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
+* regenerative pair: lvt, so that it takes over while the input pair is still saturated
+XM3 O1 O2 P1 VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0
+XM4 O2 O1 P2 VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0
 XM5 O1 O2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 XM6 O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 * reset to VSS while CK1 is high; T too, so that the pair's channel charge is gone before SW closes

@@ -27,19 +27,16 @@ XCrefd VREF VSS sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 * top switches: minimum transmission gates, equal N and P overlap charge
 XMreset_top_n top PH1E VREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMreset_top_p top PH1EB VREF VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
-* bottom1 from 1.2 V: P half so that it settles with bottom2, small VREF kick
 XMreset_bottom1n bottom1 PH1 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
-XMreset_bottom1p bottom1 PH1B VREF VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0
+XMreset_bottom1p bottom1 PH1B VREF VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 $ P half: bottom1 falls as fast as bottom2 rises, small VREF kick
 XMreset_bottom2 bottom2 PH1 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 * phase 2 transfer
 * top gate like the reset one: their charges cancel per cycle
 XMtransfer_top_n top PH2E VFB VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMtransfer_top_p top PH2EB VFB VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
-* bottom1: P settles 0.6 V within one clock stage, before the top closes; N for low VOUT at wake-up
-XMtransfer_bottom1p bottom1 PH2B VOUT VIN sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0
-XMtransfer_bottom1n bottom1 PH2 VOUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
-* bottom2: N at VIN drive, as fast as bottom1
-XMtransfer_bottom2 bottom2 PH2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+XMtransfer_bottom1p bottom1 PH2B VOUT VIN sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 $ settles 0.6 V within one clock stage, before the top closes
+XMtransfer_bottom1n bottom1 PH2 VOUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 $ VOUT near 0 at wake-up
+XMtransfer_bottom2 bottom2 PH2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 $ VIN drive: as fast as bottom1
 * precharge VFB to VREF, minimum size
 XMpre_n VFB PRE VREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMpre_p VFB pre_bar VREF VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
