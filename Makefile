@@ -11,6 +11,7 @@ LOGIC_DIR      := build/logic
 SIGNOFF ?= signoff
 PDK     ?= sky130A
 CORNER  ?= tt
+JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test check-kit seq test-seq logic test-names
@@ -30,7 +31,7 @@ sim: check-kit seq
 # the whole sign-off, every configuration in signoff/
 test: check-kit seq test-names
 	@status=0; for c in $(CONFIGS); do \
-	  $(SIGNOFF) run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
+	  $(SIGNOFF) run $$c -j $(JOBS) 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; exit $$status

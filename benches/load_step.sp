@@ -18,9 +18,10 @@ Xclk clk_n 0 0 vin vin clk sky130_fd_sc_hd__inv_2
 Xdut vin 0 vout vref clk en pgood ldo_top
 Xpg pgood 0 0 vin vin pgood_n sky130_fd_sc_hd__inv_2
 
-* load steps with 0.1 V of compliance, and the 100 pF decoupling
+* load steps with 0.1 V of compliance, and the 100 pF decoupling; a B source's pwl carries its last
+* slope on past the last point, so the list ends on a flat segment
 Bload vout 0 I=pwl(time, 0,0.5m, 25u,0.5m, 26u,5m, 33u,5m, 34u,0.5m, 41u,0.5m, 42u,50u,
-+ 49u,50u, 50u,5m, 57u,5m, 58u,50u)*min(1, max(V(vout), 0)/0.1)
++ 49u,50u, 50u,5m, 57u,5m, 58u,50u, 1,50u)*min(1, max(V(vout), 0)/0.1)
 Cload vout 0 100p
 
 .control

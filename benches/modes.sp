@@ -26,7 +26,8 @@ Cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(vin) v(en) v(pgood)
-tran 5n 84u
+* steps of 50 ns at most: on the ramp the step decides how the latches power up
+tran 5n 84u 0 50n
 let tend = 84u
 let half = vdd/2
 let vo = v(vout)

@@ -1,10 +1,10 @@
 * ldo_buf: gate buffer between the error amplifier and the pass device
 .subckt ldo_buf VIN VSS IN PG LOOP_EN VBN VBP
 * common-source stage
-* resistor load: low gain, pole above 30 MHz, output swings up to VIN
+* resistor load: low gain, wide band, output swings up to VIN
 XM1 CSO IN CSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.007 nrs=0.007 $ wide: gate near the mirror level
 XM2 CSS LOOP_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.014 nrs=0.014 $ cut while loop_en low
-XR1 VIN CSO VSS sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5 kohm
+XR1 VIN CSO VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm: the CS stage takes about 80 uA at typical, 50 uA load
 
 * source follower
 * W/L 1200 keeps PG down to 0.65 V at 40 uA, ss, -40 C, with the CS stage at its floor; body tied to its source.
@@ -15,7 +15,7 @@ XM6 FD VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=160 nf=80 ad=23.78 as=23.78 pd=
 
 * off state
 XM7 CSO LOOP_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 $ follower gate to VIN
-XM8 PG LOOP_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 $ keeper
+XM8 PG LOOP_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 nrd=0.007 nrs=0.007 $ keeper: holds PG at VIN against the follower's leakage at ff, 125 C
 
 * wire loads
 Cw_cso CSO VSS 20f

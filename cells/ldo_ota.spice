@@ -1,8 +1,8 @@
 * ldo_ota: error amplifier with the loop's indirect compensation
 .subckt ldo_ota VIN VSS INP INN OUT VOUT VBN VBP PRE
 * tail
-* 2 uA keeps gm low, so the Cc zero sits below crossover at 50 uA load
-XMT TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0175 nrs=0.0175
+* 4 uA: the 100 pF output node slews at 0.04 V/us, so RUN reaches the CS drive of 5 mA at ss, -40 C in time
+XMT TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * input pair
 * lvt for CM headroom at 1.62 V, ss, -40 C; 32 um2 a half for offset, L = 2 for gain
@@ -29,13 +29,15 @@ XCC VOUT CG sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 XCO VSS OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=600 nf=30 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0
 
 * preset
-* While PRE is high, 20 uA from XM10 flows into a diode-connected copy of the CS device (XM12, a third
-* of its width), so OUT waits where the CS stage would run 60 uA with the pass device still just off,
-* instead of at a rail, and RUN starts without a long slew of the 100 pF node.
+* While PRE is high, 20 uA from XM10 flows into a diode-connected copy of the CS device (XM12, twice its
+* width), so OUT waits where the CS stage would run 10 uA with the pass device still off (PG within about
+* 0.1 V of VIN at every corner), instead of at a rail, and RUN starts without a long slew of the 100 pF
+* node. The switch XM9 lies in the diode's source, at VSS: in its drain it could not pass 0.7 V at ss,
+* -40 C from a 1.62 V gate, and OUT ran on to 0.94 V (see the design notes).
 XM10 PSRC VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=80 nf=20 ad=12.18 as=12.18 pd=90.9 ps=90.9 nrd=0.00175 nrs=0.00175 $ 20 units
 XM11 PSRC PREB OUT VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07
-XM9 OUT PRE CLAMP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07
-XM12 CLAMP CLAMP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.02 nrs=0.02
+XM12 OUT OUT CLAMP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 nrd=0.0035 nrs=0.0035 $ twice the CS device
+XM9 CLAMP PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 $ L = 0.5: its off-leakage at ff, 125 C would load OUT through XM12
 XM13 PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.33 nrs=0.33
 XM14 PREB PRE VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.17 nrs=0.17
 

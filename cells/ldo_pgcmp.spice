@@ -2,7 +2,10 @@
 .subckt ldo_pgcmp VIN VSS VOUT VREF CLK CMP_EN CMP
 
 * divider: 46 equal segments, tap 25/46 = 0.6/1.104 of VOUT, 25.2 kohm each
-XR01 D1 D0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+* No cut: with either end on an off switch, ngspice's operating point wandered into a solution
+* with hundreds of volts on the chain (see the design notes), and in power-down VOUT carries only
+* the pass device's leakage, which the divider takes instead of the load.
+XR01 D1 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
 XR02 D2 D1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
 XR03 D3 D2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
 XR04 D4 D3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
@@ -48,8 +51,6 @@ XR43 D43 D42 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
 XR44 D44 D43 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
 XR45 D45 D44 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
 XR46 VOUT D45 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-* divider cut; 1 kohm on, 0.07% of the bottom leg
-XMdiv D0 CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
 
 * enable inverter
 XMenp ENB CMP_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0

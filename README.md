@@ -12,7 +12,7 @@ and flags PGOOD once the output is in regulation.
        │              │ bias_en               │ vbn, vbp            │ S
  EN ─▶┌┴──────────┐   ├──────────▶┌──────────┐│                   ┌─┴────────┐
  CLK ▶│ ldo_logic │───┤ pre,      │ ldo_bias │┘        PG         │ ldo_pass │
-      │ sequencer │   │ loop_en,  └──────────┘    ┌────────────┐ ┌▶│ 6000 um  │
+      │ sequencer │   │ loop_en,  └──────────┘    ┌────────────┐ ┌▶│ 12000 um │
       │ (d_cosim) │   │ sc_run    ┌──────────┐    │ ldo_buf    │ │ └─┬────────┘
       └┬────▲─────┘        VREF ─▶┤+ ldo_ota ├───▶│ CS stage + ├─┘   │ D
  PGOOD◀┘    │ cmp            ┌───▶┤-         │    │ follower   │     ├──────▶ VOUT

@@ -1,7 +1,9 @@
 # Design notes
 
-Failures met while bringing up the first transistor-level cut, each with its cause and the fix. Figures
-are from the schematic (ngspice, the kit's continuous models) unless a note says otherwise.
+Failures met while bringing up the first transistor-level cut, each with its cause and the fix. Every
+figure here is from the schematic (ngspice on the kit's continuous models), from a `signoff sim` run of
+the bench that the note names, at the corner it names and without mismatch unless it says so. Figures of
+the present design are in the README's results table.
 
 ## Pass device leaks more than the lightest load at ff, 125 C
 At L = 0.15 um the pfet_01v8 pass device (6000 um) carried 87 uA at ff, 125 C, 1.98 V with its gate at
@@ -36,12 +38,76 @@ load range, while the PG pole and the Cc zero stay put. The phase margin stays o
 
 ## Wake-up stalled with the error amplifier at a rail
 With VFB tied to VREF and the loop open, the amplifier's offset drove its output to the rail during PRE,
-and at RUN its 1 uA tail slewed the 50 pF output node at 0.02 V/us: VOUT had not left 0 V 10 us into RUN.
-The output is now tied to the mirror node while PRE is high, so it waits near the CS stage's threshold,
-and the tail is 2 uA. VOUT then settles about 9 us after RUN starts (typical, 5 mA).
+and at RUN its 1 uA tail slewed the output node at 0.02 V/us: VOUT had not left 0 V 10 us into RUN. The
+output is now preset while PRE is high: a current source feeds a diode-connected copy of the CS device,
+so the output waits near the CS stage's threshold and RUN starts without a long slew.
+
+## Preset switch could not pass the preset level at ss, -40 C
+In the first preset the switch sat between the amplifier's output and the diode's drain, an NMOS with its
+gate at VIN. At ss, -40 C, 1.62 V, the diode stood at 0.70 V, the switch's threshold with that source
+voltage was above its 0.92 V of gate drive, and the 20 uA went into the 100 pF node instead: the output
+ran on to 0.94 V by the end of PRE. At RUN the CS stage then sank several hundred uA, PG fell to 0.73 V
+in 150 ns and VOUT reached 1.61 V at 50 uA (wakeup bench, ss_cold and ss_hot, schematic). The switch now
+lies in the diode's source, at VSS, where it has the whole of VIN as drive.
+
+## Preset left the pass device on at ff, 125 C
+The preset first aimed at 60 uA in the CS stage (a diode a third of its width). At ff, 125 C, 1.98 V that
+leaves PG only 0.27 V below VIN, where the 12000 um pass device already carries milliamperes, so at
+50 uA VOUT rose to 1.97 V at RUN (the second review's third case, in a nominal run). The preset now asks
+for about 0.1 V across the CS stage's load, so PG waits within about 0.1 V of VIN at every corner. With
+the old 2 uA tail the amplifier's output then took too long to reach the drive that 5 mA needs at ss,
+-40 C (VOUT 1.162 V at 30 us), so the tail is now 4 uA. Three variants were compared at ss_cold and
+ff_hot (CS load 10 kohm, a follower of twice the width, and the 4 uA tail); the tail was kept. A half-width
+preset copy with the 10 kohm load first doubled the CS current instead of halving it, and VOUT rose to
+1.98 V at ff_hot; the copy is now twice the CS device's width.
+
+## Quiescent current over budget in the CS stage
+The quiescent current was 200 uA at typical and 50 uA against 150 uA. Probes in each block's VIN showed
+187 uA in ldo_buf, most of it in the CS stage's 5 kohm load, which has to drop the pass device's VSG plus
+the follower's (0.77 V at that load). The load is now 10 kohm, and the quiescent current 130 uA. The CS
+stage's gain doubles, which raised the 10 kHz supply rejection by 1.4 to 3 dB at four corners and cut the
+0.5 to 5 mA step's excursion, but lowered the phase margin at the worst point from 21 to 14 degrees.
+
+## PG left below VIN during BIAS and PRE at ff, 125 C
+With loop_en low the keeper held PG only to 21 mV below VIN at ff, 125 C against the follower's leakage
+into its bias sink, and the pass device charged VOUT to 0.51 V at 50 uA before RUN. The loop then started
+from above the staircase, VOUT overshot and fell back, and PGOOD rose with VOUT at 1.070 V, below the row's
+1.080 V. The keeper is now 20 um wide: VOUT waits at 0.35 V and PGOOD rises at 1.220 V (wakeup bench,
+ff_hot, 50 uA, schematic).
+
+## Operating point with hundreds of volts on the PGOOD divider
+One mismatch sample at ss, 125 C ended with VOUT at -0.91 V and PGOOD high, and another stopped on an
+overflow. At the operating point ngspice reported a singular matrix in the PGOOD divider and fell back on
+gmin stepping, which settled on a false solution with up to 1500 V along the chain. The xhigh_po model's
+voltage coefficient turns a segment's resistance negative beyond about 66 V, so that solution holds. The
+divider first hung from VOUT on a cut switch at its bottom; moving the cut to the top made the same happen
+in a nominal run. The divider now has no cut, and the simulations use source stepping in place of gmin
+stepping (the sign-off configuration's ngspice options), which found the true operating point for the
+failing sample.
 
 ## Load step from 50 uA collapses VOUT
-A step from 50 uA to 5 mA in 1 us (the second review's second case asked for it) pulled VOUT from 1.197
-to 0.08 V at typical. The Cc current that the step demands (2 pF x 3.7 V/us) is several times the buffer's
-1 uA bias, so the buffer cuts off and only the amplifier's 2 uA tail moves the 100 pF output node. This is
-open and listed.
+A step from 50 uA to 5 mA in 1 us (the second review's second case asked for it) pulls VOUT from 1.20 V to
+below 0.1 V at every corner. The Cc current that the step demands is several times the buffer's 1 uA
+bias, so the buffer cuts off and only the amplifier's 4 uA tail moves the 100 pF output node, at
+0.04 V/us. The release from 5 mA overshoots for the same reason: at ff, 125 C VOUT reaches VIN. Open and
+listed; a faster path from VOUT to PG is needed.
+
+## CS stage at its floor at ss, -40 C and 5 mA
+At ss, -40 C, 1.62 V and 5 mA the pass device needs PG at 0.65 V, and the follower drops 0.56 V there, so
+the CS output sits at 0.10 V with the CS device in triode (regulation bench, schematic). The loop gain
+collapses at that point: VOUT is 9 mV low and the 10 kHz supply rejection is negative. The plan's headroom
+called for at most 0.5 V in the follower and a CS floor of 0.15 V. Open: a wider pass device lifts PG but
+adds leakage at ff, 125 C and gate capacitance to the PG pole.
+
+## Pass device leakage in power-down at ff, 125 C
+With EN low and PG at VIN, the pass device at L = 0.17 um leaks more at the low VOUT of power-down than
+at 1.2 V, because of drain-induced barrier lowering at 1.7 V across it: the powerdown bench's 50 uA sink
+held VOUT at 0.30 V, and VIN's current was 50.8 uA (ff_hot, schematic). The stretch row asks for 5 uA.
+Open and listed.
+
+## Load-step bench pushed VOUT above VIN
+In the load-step bench the load release from 5 mA to 50 uA seemed to lift VOUT to 2.4 V at 1.8 V of VIN,
+with the pass device carrying 30 mA backwards into VIN. The bench's load is a B source whose pwl list
+ended on the release edge, and ngspice's pwl carries the last segment's slope on past the last point, so
+the load became a source growing at 5 mA/us. The list now ends on a flat segment. The light-load figures
+of earlier runs (over 1 V of excursion) came from this fault and are void.
