@@ -1,56 +1,57 @@
-* ldo_pgcmp: PGOOD comparator, xhigh_po divider, sampled PMOS StrongARM, SR latch
+* ldo_pgcmp: PGOOD comparator, high_po divider, sampled PMOS StrongARM, SR latch
 .subckt ldo_pgcmp VIN VSS VOUT VREF CLK CMP_EN CMP
 
-* divider: 46 equal segments, tap 25/46 = 0.6/1.104 of VOUT, 25.2 kohm each
-* No cut: with either end on an off switch, ngspice's operating point wandered into a solution
-* with hundreds of volts on the chain (see the design notes), and in power-down VOUT carries only
-* the pass device's leakage, which the divider takes instead of the load.
-XR01 D1 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR02 D2 D1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR03 D3 D2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR04 D4 D3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR05 D5 D4 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR06 D6 D5 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR07 D7 D6 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR08 D8 D7 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR09 D9 D8 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR10 D10 D9 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR11 D11 D10 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR12 D12 D11 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR13 D13 D12 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR14 D14 D13 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR15 D15 D14 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR16 D16 D15 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR17 D17 D16 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR18 D18 D17 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR19 D19 D18 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR20 D20 D19 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR21 D21 D20 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR22 D22 D21 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR23 D23 D22 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR24 D24 D23 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR25 TAP D24 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR26 D26 TAP VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR27 D27 D26 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR28 D28 D27 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR29 D29 D28 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR30 D30 D29 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR31 D31 D30 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR32 D32 D31 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR33 D33 D32 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR34 D34 D33 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR35 D35 D34 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR36 D36 D35 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR37 D37 D36 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR38 D38 D37 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR39 D39 D38 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR40 D40 D39 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR41 D41 D40 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR42 D42 D41 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR43 D43 D42 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR44 D44 D43 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR45 D45 D44 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
-XR46 VOUT D45 VSS sky130_fd_pr__res_xhigh_po_0p69 l=8
+* divider: 46 equal segments, tap 25/46 = 0.6/1.104 of VOUT, 25.1 kohm each
+* res_high_po, not xhigh_po: the xhigh_po model's resistance depends on its own voltage and turns
+* negative at tens of volts, and ngspice's operating-point search found such false solutions on
+* this chain (see the design notes). Always connected: in power-down VOUT carries only the pass
+* device's leakage, which the divider takes instead of the load.
+XR01 D1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR02 D2 D1 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR03 D3 D2 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR04 D4 D3 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR05 D5 D4 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR06 D6 D5 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR07 D7 D6 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR08 D8 D7 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR09 D9 D8 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR10 D10 D9 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR11 D11 D10 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR12 D12 D11 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR13 D13 D12 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR14 D14 D13 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR15 D15 D14 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR16 D16 D15 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR17 D17 D16 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR18 D18 D17 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR19 D19 D18 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR20 D20 D19 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR21 D21 D20 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR22 D22 D21 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR23 D23 D22 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR24 D24 D23 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR25 TAP D24 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR26 D26 TAP VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR27 D27 D26 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR28 D28 D27 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR29 D29 D28 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR30 D30 D29 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR31 D31 D30 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR32 D32 D31 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR33 D33 D32 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR34 D34 D33 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR35 D35 D34 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR36 D36 D35 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR37 D37 D36 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR38 D38 D37 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR39 D39 D38 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR40 D40 D39 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR41 D41 D40 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR42 D42 D41 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR43 D43 D42 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR44 D44 D43 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR45 D45 D44 VSS sky130_fd_pr__res_high_po_0p69 l=52
+XR46 VOUT D45 VSS sky130_fd_pr__res_high_po_0p69 l=52
 
 * enable inverter
 XMenp ENB CMP_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0

@@ -34,7 +34,9 @@ reported over 90 degrees. The CS stage now has a resistor load (5 kohm, gain abo
 the compensation (Cc 0.5 to 5 pF, OTA-output capacitance 5 to 150 pF, tail 1 to 10 uA, CS load 5 to
 20 kohm, buffer bias 0.5 to 8 uA) found no setting with 45 degrees at both 50 uA and 5 mA that also kept
 the output slew needed for wake-up and load steps: the pass device's gm changes about 40 times over the
-load range, while the PG pole and the Cc zero stay put. The phase margin stays open; see the results.
+load range, while the PG pole and the Cc zero stay put. With the present design (10 kohm CS load, 4 uA
+tail) Cc of 1 and 4 pF in place of 2 pF gave a worst margin of 15 and 7 degrees at tt and ss_cold
+(stability bench), against 14 for 2 pF. The phase margin stays open; see the results.
 
 ## Wake-up stalled with the error amplifier at a rail
 With VFB tied to VREF and the loop open, the amplifier's offset drove its output to the rail during PRE,
@@ -76,14 +78,14 @@ from above the staircase, VOUT overshot and fell back, and PGOOD rose with VOUT 
 ff_hot, 50 uA, schematic).
 
 ## Operating point with hundreds of volts on the PGOOD divider
-One mismatch sample at ss, 125 C ended with VOUT at -0.91 V and PGOOD high, and another stopped on an
-overflow. At the operating point ngspice reported a singular matrix in the PGOOD divider and fell back on
-gmin stepping, which settled on a false solution with up to 1500 V along the chain. The xhigh_po model's
-voltage coefficient turns a segment's resistance negative beyond about 66 V, so that solution holds. The
-divider first hung from VOUT on a cut switch at its bottom; moving the cut to the top made the same happen
-in a nominal run. The divider now has no cut, and the simulations use source stepping in place of gmin
-stepping (the sign-off configuration's ngspice options), which found the true operating point for the
-failing sample.
+One mismatch sample at ss, 125 C ended with VOUT at -0.91 V and PGOOD high, and others stopped on an
+overflow in the divider's top segment (regulation bench, the vout_mismatch row's seeds). At the operating
+point ngspice reported a singular matrix in the PGOOD divider and fell back on gmin stepping, which
+settled on a false solution with up to 1500 V along the chain. The xhigh_po model's resistance depends on
+the voltage across it and turns negative beyond about 66 V a segment, so such a solution holds. Moving the
+divider's cut from its bottom to its top made the same happen in a nominal run, and source stepping in
+place of gmin stepping still overflowed in 10 of 60 seeds. The divider is now res_high_po, whose model is
+linear, and has no cut.
 
 ## Load step from 50 uA collapses VOUT
 A step from 50 uA to 5 mA in 1 us (the second review's second case asked for it) pulls VOUT from 1.20 V to
