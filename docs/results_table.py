@@ -53,14 +53,14 @@ def run_name(ci_log):
                           capture_output=True, text=True).stdout.strip() or "unknown"
     stamp = datetime.datetime.fromtimestamp(
         os.path.getmtime(os.path.join(RUN, "spec", "table.md")), datetime.timezone.utc)
-    name = f"`make test` on commit {head}, {stamp:%Y-%m-%d %H:%M} UTC"
-    if ci_log:
-        with open(ci_log) as f:
-            times = re.findall(r"^CI time: (.*)$", f.read(), re.M)
-        if not times:
-            sys.exit(f"error: no 'CI time' line in {ci_log}")
-        name += f"; CI's total time {times[-1]}"
-    return name
+    if not ci_log:
+        return f"`signoff run signoff/ldo.toml` on commit {head}, {stamp:%Y-%m-%d %H:%M} UTC"
+    with open(ci_log) as f:
+        times = re.findall(r"^CI time: (.*)$", f.read(), re.M)
+    if not times:
+        sys.exit(f"error: no 'CI time' line in {ci_log}")
+    return (f"`.ci/run` (which calls `make test`) on a fresh clone at commit {head}, "
+            f"{stamp:%Y-%m-%d %H:%M} UTC; CI's total time was {times[-1]}")
 
 
 def main():
@@ -77,15 +77,22 @@ def main():
             sys.exit(f"error: a row of the run's table matches no row of the configuration: {about}")
         name = spec["name"]
         seen.add(name)
-        netlist = "schematic" if "schematic" in status else ("extracted" if "extract" in status else "-")
+        if spec["figure"].startswith("logic."):
+            netlist = "RTL, Icarus"
+        elif "schematic" in status:
+            netlist = "schematic"
+        elif "extracted" in status:
+            netlist = "extracted"
+        else:
+            netlist = "-"
         if status.startswith("met"):
             verdict = "met"
-        elif f"ldo:spec:{name}" in pending:
-            verdict = "pending"
+        elif f"ldo:spec:{name}" in pending or f"stretch:{name}" in pending:
+            verdict = "pending" if worst else "pending, not built"
         else:
             verdict = "FAILED, not listed"
         if spec.get("stretch"):
-            verdict += " (stretch)"
+            verdict += " (stretch row)"
         out.append(f"| {name} | {limit} | {worst} | {unit} | {where} | {netlist} | {verdict} |")
     for spec in specs:
         if spec["name"] not in seen:

@@ -96,10 +96,12 @@ listed; a faster path from VOUT to PG is needed.
 
 ## CS stage at its floor at ss, -40 C and 5 mA
 At ss, -40 C, 1.62 V and 5 mA the pass device needs PG at 0.65 V, and the follower drops 0.56 V there, so
-the CS output sits at 0.10 V with the CS device in triode (regulation bench, schematic). The loop gain
-collapses at that point: VOUT is 9 mV low and the 10 kHz supply rejection is negative. The plan's headroom
-called for at most 0.5 V in the follower and a CS floor of 0.15 V. Open: a wider pass device lifts PG but
-adds leakage at ff, 125 C and gate capacitance to the PG pole.
+the CS output sits at 0.10 V with the CS device in triode (regulation bench). VOUT still regulates to
+1.194 V, but the loop gain at 10 kHz collapses and the supply rejection there is 7.8 dB (psrr bench). The
+plan's headroom called for at most 0.5 V in the follower and a CS floor of 0.15 V. A follower of twice the
+width (tried with the earlier 2 uA tail) slowed the wake-up at that corner to 24 us (wakeup bench); its
+effect on the CS floor was not measured. Open: a wider pass device lifts PG but adds leakage at ff, 125 C and gate capacitance to
+the PG pole.
 
 ## Pass device leakage in power-down at ff, 125 C
 With EN low and PG at VIN, the pass device at L = 0.17 um leaks more at the low VOUT of power-down than
