@@ -2,24 +2,20 @@
 .model ldo_seq_model d_cosim simulation="$ROOT/build/seq/ldo_seq.so"
 .include "$ROOT/cells/ldo_logic.spice"
 .include "$ROOT/cells/ldo_top.spice"
+.include "$ROOT/benches/harness.spice"
 .csparam vdd={vdd}
 
-* up by 300 mV where that stays within 1.98 V, otherwise down
-.param dvin={vdd + 0.3 <= 1.98 ? 0.3 : -0.3}
+* VIN starts at {vdd} and steps 300 mV up where that stays within 1.98 V, otherwise down; at tt, where
+* neither stays within 1.62 to 1.98 V, it starts 150 mV low and steps up
+.param vstart={vdd + 0.3 <= 1.98 ? vdd : (vdd - 0.3 >= 1.62 ? vdd : vdd - 0.15)}
+.param dvin={vstart + 0.3 <= 1.98 ? 0.3 : -0.3}
 
-* VIN steps at 26 us and back at 36 us
-Vin vin 0 PWL(0 {vdd} 26u {vdd} 27u {vdd + dvin} 36u {vdd + dvin} 37u {vdd})
-Vref vref_src 0 {vref}
-Rref vref_src vref 10k
+* VIN steps at 26 us and back at 36 us; the gates on VIN
+Vin vin 0 PWL(0 {vstart} 26u {vstart} 27u {vstart + dvin} 36u {vstart + dvin} 37u {vstart})
+Vgates gates vin 0
 
-* EN rises at 1 us, CLK at 1 MHz, both through kit inverters on VIN
+* EN rises at 1 us
 Ven en_n 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
-Vclk clk_n 0 PWL(0 {vdd} 1n {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd}) r=1n
-Xen en_n 0 0 vin vin en sky130_fd_sc_hd__inv_2
-Xclk clk_n 0 0 vin vin clk sky130_fd_sc_hd__inv_2
-
-Xdut vin 0 vout vref clk en pgood ldo_top
-Xpg pgood 0 0 vin vin pgood_n sky130_fd_sc_hd__inv_2
 
 * load: {iload} with 0.1 V of compliance, and the 100 pF decoupling
 Bload vout 0 I={iload}*min(1, max(V(vout), 0)/0.1)

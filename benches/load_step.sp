@@ -2,21 +2,15 @@
 .model ldo_seq_model d_cosim simulation="$ROOT/build/seq/ldo_seq.so"
 .include "$ROOT/cells/ldo_logic.spice"
 .include "$ROOT/cells/ldo_top.spice"
+.include "$ROOT/benches/harness.spice"
 .csparam vdd={vdd}
 
-* supplies
+* supplies; the bench's gates on their own supply, so that VIN's current is the macro's
 Vin vin 0 {vdd}
-Vref vref_src 0 {vref}
-Rref vref_src vref 10k
+Vgates gates 0 {vdd}
 
-* EN rises at 1 us, CLK at 1 MHz, both through kit inverters
+* EN rises at 1 us
 Ven en_n 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
-Vclk clk_n 0 PWL(0 {vdd} 1n {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd}) r=1n
-Xen en_n 0 0 vin vin en sky130_fd_sc_hd__inv_2
-Xclk clk_n 0 0 vin vin clk sky130_fd_sc_hd__inv_2
-
-Xdut vin 0 vout vref clk en pgood ldo_top
-Xpg pgood 0 0 vin vin pgood_n sky130_fd_sc_hd__inv_2
 
 * load steps with 0.1 V of compliance, and the 100 pF decoupling; a B source's pwl carries its last
 * slope on past the last point, so the list ends on a flat segment
@@ -46,44 +40,38 @@ meas tran max_down2 max v(vout) from=57u to=65u
 let dv_mv = 1e3*max(v_lo - min_up, max_down - v_hi)
 let dv_light_mv = 1e3*max(v_light - min_up2, max_down2 - v_hi2)
 
-* settling: last exit from a 1% band around the level that follows each edge; where VOUT never
-* leaves the band the measure finds nothing and keeps the edge time, so that edge counts 0 us
+* settling: the last sample outside a 1% band (12 mV) around the level that follows each edge, counted
+* from the start of the edge; an edge still outside its band in the last microsecond of its window has
+* not settled, and then no settling time is printed
 let band = 0.012
-let t_up = 25u
-let t_down = 33u
-let t_up2 = 49u
-let t_down2 = 57u
-let lo = v_hi - band
-let hi = v_hi + band
-let s1 = 25u
-meas tran s1 when v(vout)=lo cross=last from=25u to=33u
-let s2 = 25u
-meas tran s2 when v(vout)=hi cross=last from=25u to=33u
-let lo = v_lo2 - band
-let hi = v_lo2 + band
-let s3 = 33u
-meas tran s3 when v(vout)=lo cross=last from=33u to=41u
-let s4 = 33u
-meas tran s4 when v(vout)=hi cross=last from=33u to=41u
-let lo = v_hi2 - band
-let hi = v_hi2 + band
-let s5 = 49u
-meas tran s5 when v(vout)=lo cross=last from=49u to=57u
-let s6 = 49u
-meas tran s6 when v(vout)=hi cross=last from=49u to=57u
-let lo = v_light2 - band
-let hi = v_light2 + band
-let s7 = 57u
-meas tran s7 when v(vout)=lo cross=last from=57u to=65u
-let s8 = 57u
-meas tran s8 when v(vout)=hi cross=last from=57u to=65u
-let settle_us = 1e6*max(max(s1, s2) - t_up, max(s3, s4) - t_down)
-let settle_light_us = 1e6*max(max(s5, s6) - t_up2, max(s7, s8) - t_down2)
-if pgood_before > vdd/2
+let vo = v(vout)
+let w1 = (time ge 25u)*(time lt 33u)
+let w2 = (time ge 33u)*(time lt 41u)
+let w3 = (time ge 49u)*(time lt 57u)
+let w4 = (time ge 57u)*(time le 65u)
+let t1 = vecmax(time*w1*(abs(vo - v_hi) gt band))
+let t2 = vecmax(time*w2*(abs(vo - v_lo2) gt band))
+let t3 = vecmax(time*w3*(abs(vo - v_hi2) gt band))
+let t4 = vecmax(time*w4*(abs(vo - v_light2) gt band))
+let settle1 = max(t1 - 25u, 0)
+let settle2 = max(t2 - 33u, 0)
+let settle3 = max(t3 - 49u, 0)
+let settle4 = max(t4 - 57u, 0)
+let settled = (settle1 lt 7u)*(settle2 lt 7u)*(settle3 lt 7u)*(settle4 lt 7u)
+let settle_us = 1e6*max(settle1, settle2)
+let settle_light_us = 1e6*max(settle3, settle4)
+
+* every level that an edge settles to must be a regulated one
+let levels_ok = (abs(v_hi - 1.2) lt 0.036)*(abs(v_lo2 - 1.2) lt 0.036)*(abs(v_hi2 - 1.2) lt 0.036)*(abs(v_light2 - 1.2) lt 0.036)
+echo "edges_settled = $&settled"
+echo "levels_regulated = $&levels_ok"
+if pgood_before > vdd/2 & levels_ok > 0
   echo "dv_mv = $&dv_mv"
-  echo "settle_us = $&settle_us"
   echo "dv_light_mv = $&dv_light_mv"
-  echo "settle_light_us = $&settle_light_us"
+  if settled > 0
+    echo "settle_us = $&settle_us"
+    echo "settle_light_us = $&settle_light_us"
+  end
 end
 .endc
 .end

@@ -2,22 +2,16 @@
 .model ldo_seq_model d_cosim simulation="$ROOT/build/seq/ldo_seq.so"
 .include "$ROOT/cells/ldo_logic.spice"
 .include "$ROOT/cells/ldo_top.spice"
+.include "$ROOT/benches/harness.spice"
 .csparam vdd={vdd}
 .param iload=5e-5
 
-* VIN from 0 to {vdd} in 20 us
+* VIN from 0 to {vdd} in 20 us; the gates on VIN
 Vin vin 0 PWL(0 0 20u {vdd})
-Vref vref_src 0 {vref}
-Rref vref_src vref 10k
+Vgates gates vin 0
 
-* EN low through the ramp, high at 21 us, low from 51 to 54 us; CLK at 1 MHz throughout
+* EN low through the ramp, high at 21 us, low from 51 to 54 us
 Ven en_n 0 PWL(0 {vdd} 21u {vdd} 21.001u 0 51u 0 51.001u {vdd} 54u {vdd} 54.001u 0)
-Vclk clk_n 0 PWL(0 {vdd} 1n {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd}) r=1n
-Xen en_n 0 0 vin vin en sky130_fd_sc_hd__inv_2
-Xclk clk_n 0 0 vin vin clk sky130_fd_sc_hd__inv_2
-
-Xdut vin 0 vout vref clk en pgood ldo_top
-Xpg pgood 0 0 vin vin pgood_n sky130_fd_sc_hd__inv_2
 
 * load: {iload} with 0.1 V of compliance, and the 100 pF decoupling
 Bload vout 0 I={iload}*min(1, max(V(vout), 0)/0.1)
@@ -50,11 +44,11 @@ echo "ramp_pgood_vin = $&ramp_pgood_vin"
 let ramp_vout_off = vecmax(vo*(time lt ten1))
 echo "ramp_vout_off = $&ramp_vout_off"
 
-* ramp: final value over the last clock period before EN falls; settling
-* times only where VOUT ends within 3% of 1.2 V
+* ramp: final value over the last clock period before EN falls; settling to within 2% of
+* 1.200 V, printed only where VOUT ends within 3% of it
 meas tran vfin1 avg v(vout) from=50u to=51u
 meas tran pg1 find v(pgood) at=50.9u
-let out1 = (abs(vo - vfin1) gt 0.02*vfin1)*(time lt tdn)
+let out1 = (abs(vo - 1.2) gt 0.024)*(time lt tdn)
 let tout1 = vecmax(time*out1)
 if ten1 < 22u & tdn < 52u & pg1 > half & tout1 < 48u
   meas tran ten1_x when v(en)=$&half rise=1
@@ -72,7 +66,7 @@ end
 * toggle: final value over the last clock period of the run
 meas tran vfin2 avg v(vout) from=83u to=84u
 let pg2 = v(pgood)[last]
-let out2 = (abs(vo - vfin2) gt 0.02*vfin2)*(time ge tdn)
+let out2 = (abs(vo - 1.2) gt 0.024)*(time ge tdn)
 let tout2 = vecmax(time*out2)
 if ten2 < 55u & pg2 > half & tout2 < tend - 3u
   meas tran ten2_x when v(en)=$&half rise=2

@@ -2,23 +2,16 @@
 .model ldo_seq_model d_cosim simulation="$ROOT/build/seq/ldo_seq.so"
 .include "$ROOT/cells/ldo_logic.spice"
 .include "$ROOT/cells/ldo_top.spice"
+.include "$ROOT/benches/harness.spice"
 .csparam vdd={vdd}
 .param iload=50u
 
 * supplies; the bench's gates on their own supply, so that VIN's current is the macro's
 Vin vin 0 {vdd}
-Vdrv drv 0 {vdd}
-Vref vref_src 0 {vref}
-Rref vref_src vref 10k
+Vgates gates 0 {vdd}
 
-* EN low throughout; CLK keeps running at 1 MHz
+* EN low throughout
 Ven en_n 0 {vdd}
-Vclk clk_n 0 PWL(0 {vdd} 1n {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd}) r=1n
-Xen en_n 0 0 drv drv en sky130_fd_sc_hd__inv_2
-Xclk clk_n 0 0 drv drv clk sky130_fd_sc_hd__inv_2
-
-Xdut vin 0 vout vref clk en pgood ldo_top
-Xpg pgood 0 0 drv drv pgood_n sky130_fd_sc_hd__inv_2
 
 * load: a sink with 0.1 V of compliance takes the pass leakage; VOUT rests near 0 V
 Bload vout 0 I={iload}*min(1, max(V(vout), 0)/0.1)

@@ -2,21 +2,15 @@
 .model ldo_seq_model d_cosim simulation="$ROOT/build/seq/ldo_seq.so"
 .include "$ROOT/cells/ldo_logic.spice"
 .include "$ROOT/cells/ldo_top.spice"
+.include "$ROOT/benches/harness.spice"
 .csparam vdd={vdd}
 
-* supplies
+* supplies; the bench's gates on their own supply, so that VIN's current is the macro's
 Vin vin 0 {vdd}
-Vref vref_src 0 {vref}
-Rref vref_src vref 10k
+Vgates gates 0 {vdd}
 
-* EN rises at 1 us, CLK at 1 MHz, both through kit inverters
+* EN rises at 1 us
 Ven en_n 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
-Vclk clk_n 0 PWL(0 {vdd} 1n {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd}) r=1n
-Xen en_n 0 0 vin vin en sky130_fd_sc_hd__inv_2
-Xclk clk_n 0 0 vin vin clk sky130_fd_sc_hd__inv_2
-
-Xdut vin 0 vout vref clk en pgood ldo_top
-Xpg pgood 0 0 vin vin pgood_n sky130_fd_sc_hd__inv_2
 
 * load: {iload} with 0.1 V of compliance, and the 100 pF decoupling
 Bload vout 0 I={iload}*min(1, max(V(vout), 0)/0.1)
@@ -30,7 +24,12 @@ meas tran vout_avg avg v(vout) from=29u to=30u
 meas tran pg_avg avg v(xdut.pg) from=29u to=30u
 meas tran cso_avg avg v(xdut.xbuf.cso) from=29u to=30u
 meas tran pgood_end find v(pgood) at=30u
-if pgood_end > vdd/2
+meas tran vout_max max v(vout) from=29u to=30u
+meas tran vout_min min v(vout) from=29u to=30u
+let vout_pp_mv = (vout_max - vout_min)*1e3
+echo "vout_pp_mv = $&vout_pp_mv"
+* a VOUT still moving by 2% of 1.2 V over the last period has not settled: no figure
+if pgood_end > vdd/2 & vout_pp_mv < 24
   echo "vout = $&vout_avg"
   echo "pg_v = $&pg_avg"
   echo "cso_v = $&cso_avg"

@@ -22,8 +22,16 @@ Ici 0 cib2 dc 0 ac 1
 
 .control
 set num_threads=1
-save v(fva) v(fvb) i(vfi) v(cva2) v(cvb2) i(vci)
+save v(fva) v(fvb) i(vfi) v(cva2) v(cvb2) i(vci) v(xfv.vout) v(xcv.vout)
+
+* both operating points must regulate, within 3% of 1.200 V, or no figure
+op
 ac dec 40 100 1g
+let vout_fb = op1.v(xfv.vout)
+let vout_cs = op1.v(xcv.vout)
+echo "vout_dc_vfb = $&vout_fb"
+echo "vout_dc_cs = $&vout_cs"
+let regulating = (abs(vout_fb - 1.2) lt 0.036)*(abs(vout_cs - 1.2) lt 0.036)
 
 * T = (Tv Ti - 1) / (Tv + Ti + 2)
 let tv = -v(fva)/v(fvb)
@@ -43,7 +51,7 @@ let fc_vfb = -1
 let fc_cs = -1
 meas ac fc_vfb when tf_db=0 fall=last
 meas ac fc_cs when tc_db=0 fall=last
-if fc_vfb > 0 & fc_cs > 0
+if fc_vfb > 0 & fc_cs > 0 & regulating > 0
   meas ac ph_vfb find tf_ph at=fc_vfb
   meas ac ph_cs find tc_ph at=fc_cs
   meas ac gain_10k_db find tc_db at=1e4

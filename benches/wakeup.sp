@@ -2,22 +2,15 @@
 .model ldo_seq_model d_cosim simulation="$ROOT/build/seq/ldo_seq.so"
 .include "$ROOT/cells/ldo_logic.spice"
 .include "$ROOT/cells/ldo_top.spice"
+.include "$ROOT/benches/harness.spice"
 .csparam vdd={vdd}
 
 * supplies; the bench's gates on their own supply, so that VIN's current is the macro's
 Vin vin 0 {vdd}
-Vdrv drv 0 {vdd}
-Vref vref_src 0 {vref}
-Rref vref_src vref 10k
+Vgates gates 0 {vdd}
 
-* EN rises at 1 us, CLK at 1 MHz, both through kit inverters
+* EN rises at 1 us
 Ven en_n 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
-Vclk clk_n 0 PWL(0 {vdd} 1n {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd}) r=1n
-Xen en_n 0 0 drv drv en sky130_fd_sc_hd__inv_2
-Xclk clk_n 0 0 drv drv clk sky130_fd_sc_hd__inv_2
-
-Xdut vin 0 vout vref clk en pgood ldo_top
-Xpg pgood 0 0 drv drv pgood_n sky130_fd_sc_hd__inv_2
 
 * load: {iload} with 0.1 V of compliance, and the 100 pF decoupling
 Bload vout 0 I={iload}*min(1, max(V(vout), 0)/0.1)
@@ -61,7 +54,8 @@ end
 
 * final value: the last whole clock period
 meas tran vfinal avg v(vout) from=29u to=30u
-let outside = abs(vo - vfinal) gt 0.02*vfinal
+* within 2% of 1.200 V, as the row states
+let outside = abs(vo - 1.2) gt 0.024
 let tout = vecmax(time*outside)
 
 * settled: PGOOD rose and is high at the end, VOUT inside 2% for the last 3 clocks at least

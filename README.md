@@ -116,8 +116,8 @@ whenever EN is high. An internal power-on reset and a clock-loss detector are fu
 |---|---|
 | cells/ | one block a file, hand-written SPICE; ldo_top.spice is the whole macro, included by benches |
 | rtl/ | the sequencer, SystemVerilog |
-| benches/ | ngspice decks, one for each figure of the specification |
+| benches/ | ngspice decks, one for each group of figures of the specification; harness.spice is the macro with its drive, shared by the whole-circuit decks |
 | signoff/ | the locked limits, the project's configuration and the list of open items |
-| tests/ | the sequencer's testbenches, name checks, planted faults |
+| tests/ | the sequencer's testbenches and the name checks |
 | docs/ | design notes and the generator of the results table |
 | doc/ | the design review table (design_review.rst) |

@@ -115,3 +115,19 @@ with the pass device carrying 30 mA backwards into VIN. The bench's load is a B 
 ended on the release edge, and ngspice's pwl carries the last segment's slope on past the last point, so
 the load became a source growing at 5 mA/us. The list now ends on a flat segment. The light-load figures
 of earlier runs (over 1 V of excursion) came from this fault and are void.
+
+## Line-step bench left the supply range at typical
+At tt the line-step bench stepped VIN from 1.8 V down to 1.5 V, below the 1.62 V of the specification,
+because a step up would have passed 1.98 V; its 82 mV excursion there is void. At tt VIN now starts at
+1.65 V and steps up to 1.95 V; at ss it steps up from 1.62 V and at ff down from 1.98 V, as before.
+
+## Measures that could pass unseen
+A review of the benches found figures that a missing state could have let through. The load-step bench
+took an edge whose settling measure found nothing as settled at once; it now reads the last sample
+outside the band directly, prints no settling time for an edge still outside its band at the end of its
+window, and prints nothing unless every level it settles to is within 3% of 1.200 V. The regulation bench
+now prints VOUT only when it moves less than 24 mV over the last clock period, and the supply-rejection
+and stability benches only when their operating point regulates within 3%. The wake-up and modes
+benches count settling within 2% of 1.200 V, as the rows state, where they had used 2% of VOUT's final
+value. The figures of the present design did not change by more than the settling measure's resolution
+(load step and regulation at tt, psrr at tt and ss_cold, stability at tt, re-run with `signoff sim`).
