@@ -23,7 +23,7 @@ XM5 MIR MIR CG VIN sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=4 ad=8.7 as=8.7 pd=
 XM6 MIR VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 $ 1 unit
 
 * compensation
-* Cc 2 pF: zero of the Cc path below crossover at 50 uA
+* Cc 2 pF: 1 and 4 pF both gave less phase margin (design notes)
 XCC VOUT CG sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 * 100 pF MOS capacitor: the Cc loop's dominant pole, crossover below the PG pole at 5 mA
 XCO VSS OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=600 nf=30 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0

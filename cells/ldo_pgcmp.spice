@@ -54,6 +54,8 @@ XR45 D45 D44 VSS sky130_fd_pr__res_high_po_0p69 l=52
 XR46 VOUT D45 VSS sky130_fd_pr__res_high_po_0p69 l=52
 
 * enable inverter
+* logic PMOS at L = 0.35, here and below: an off 0.84 um device leaks 145 nA at ff, 125 C at L = 0.15
+* and 5 pA at L = 0.35
 XMenp ENB CMP_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0
 XMenn ENB CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
 
