@@ -129,5 +129,6 @@ window, and prints nothing unless every level it settles to is within 3% of 1.20
 now prints VOUT only when it moves less than 24 mV over the last clock period, and the supply-rejection
 and stability benches only when their operating point regulates within 3%. The wake-up and modes
 benches count settling within 2% of 1.200 V, as the rows state, where they had used 2% of VOUT's final
-value. The figures of the present design did not change by more than the settling measure's resolution
-(load step and regulation at tt, psrr at tt and ss_cold, stability at tt, re-run with `signoff sim`).
+value. Re-run with `signoff sim` at tt (and psrr at ss_cold), the load-step, regulation, psrr and
+stability figures did not change; the wake-up time at tt, 5 mA moved from 15.3 to 16.0 us with the band
+now around 1.200 V.
