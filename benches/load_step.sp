@@ -42,7 +42,7 @@ let dv_light_mv = 1e3*max(v_light - min_up2, max_down2 - v_hi2)
 
 * settling: the last sample outside a 1% band (12 mV) around the level that follows each edge, counted
 * from the start of the edge; an edge still outside its band in the last microsecond of its window has
-* not settled, and then no settling time is printed
+* not settled, and then its step prints no settling time
 let band = 0.012
 let vo = v(vout)
 let w1 = (time ge 25u)*(time lt 33u)
@@ -57,19 +57,28 @@ let settle1 = max(t1 - 25u, 0)
 let settle2 = max(t2 - 33u, 0)
 let settle3 = max(t3 - 49u, 0)
 let settle4 = max(t4 - 57u, 0)
-let settled = (settle1 lt 7u)*(settle2 lt 7u)*(settle3 lt 7u)*(settle4 lt 7u)
+let settled_main = (settle1 lt 7u)*(settle2 lt 7u)
+let settled_light = (settle3 lt 7u)*(settle4 lt 7u)
 let settle_us = 1e6*max(settle1, settle2)
 let settle_light_us = 1e6*max(settle3, settle4)
 
-* every level that an edge settles to must be a regulated one
-let levels_ok = (abs(v_hi - 1.2) lt 0.036)*(abs(v_lo2 - 1.2) lt 0.036)*(abs(v_hi2 - 1.2) lt 0.036)*(abs(v_light2 - 1.2) lt 0.036)
-echo "edges_settled = $&settled"
-echo "levels_regulated = $&levels_ok"
-if pgood_before > vdd/2 & levels_ok > 0
+* every level that a step's edges settle to must be a regulated one
+let levels_main = (abs(v_lo - 1.2) lt 0.036)*(abs(v_hi - 1.2) lt 0.036)*(abs(v_lo2 - 1.2) lt 0.036)
+let levels_light = (abs(v_light - 1.2) lt 0.036)*(abs(v_hi2 - 1.2) lt 0.036)*(abs(v_light2 - 1.2) lt 0.036)
+echo "main_settled = $&settled_main"
+echo "main_levels_regulated = $&levels_main"
+echo "light_settled = $&settled_light"
+echo "light_levels_regulated = $&levels_light"
+
+if pgood_before > vdd/2 & levels_main > 0
   echo "dv_mv = $&dv_mv"
-  echo "dv_light_mv = $&dv_light_mv"
-  if settled > 0
+  if settled_main > 0
     echo "settle_us = $&settle_us"
+  end
+end
+if pgood_before > vdd/2 & levels_light > 0
+  echo "dv_light_mv = $&dv_light_mv"
+  if settled_light > 0
     echo "settle_light_us = $&settle_light_us"
   end
 end

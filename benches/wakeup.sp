@@ -58,18 +58,21 @@ meas tran vfinal avg v(vout) from=29u to=30u
 let outside = abs(vo - 1.2) gt 0.024
 let tout = vecmax(time*outside)
 
-* settled: PGOOD rose and is high at the end, VOUT inside 2% for the last 3 clocks at least
-if tpg < tend & pg_end > half & tout < tend - 3u
+* woken: PGOOD rose and is high at the end, VOUT ends within 3% of 1.200 V and moves less than 24 mV
+* over the last 3 clocks; only then are the peak and the VOUT at PGOOD figures
+let last3 = time ge tend - 3u
+let swing = vecmax(vo*last3) - vecmin(vo + 10*(1 - last3))
+if tpg < tend & pg_end > half & abs(vfinal - 1.2) < 0.036 & swing < 0.024
   meas tran ten_x when v(en)=$&half rise=1
   meas tran tpg_x when v(pgood)=$&half rise=1
   meas tran vpg_x find v(vout) at=$&tpg_x
   let vout_at_pgood = vpg_x
-  let t_settle_us = (tout - ten_x)*1e6
   let vout_peak = vecmax(vo*(time ge ten))
   echo "vout_peak = $&vout_peak"
   echo "vout_at_pgood = $&vout_at_pgood"
-* settling to a VOUT outside 3% of 1.2 V is no wake-up
-  if abs(vfinal - 1.2) < 0.036
+* settled: within 2% of 1.200 V for good, for the last 3 clocks at least
+  if tout < tend - 3u
+    let t_settle_us = (tout - ten_x)*1e6
     echo "t_settle_us = $&t_settle_us"
   end
 end
