@@ -51,14 +51,14 @@ First review
        20.5 us.
      - high
      - Ctop/C1 = 2, VFB tied to VREF from OFF through PRE.
-     - wakeup_time at every corner: 14.4 to 15.4 us against 20. Holds.
+     - wakeup_time at every corner: 14.8 to 16.1 us against 20. Holds.
    * - R5
      - VFB floats during OFF and follows VOUT to 0 V, so the loop starts from saturation with the pass
        device fully on.
      - high
      - VFB tied to VREF from OFF through PRE.
      - wakeup_overshoot at 50 uA, every corner, and the modes bench (EN toggled low for 3 us while VOUT
-       is charged, and a VIN ramp with EN low): highest VOUT 1.222 V, and VOUT within 2% 16.6 us after
+       is charged, and a VIN ramp with EN low): highest VOUT 1.222 V, and VOUT within 2% 15.6 us after
        EN rises again at worst. Holds.
    * - R6
      - A registered count and flag make PGOOD 5.5 us late, and a clocked comparator resets on the edge
@@ -129,8 +129,9 @@ Second review
      - Held for the first cut: the VFB break alone read over 90 degrees while the Cc loop crossed unity
        near 70 to 90 MHz with over 400 degrees of lag (design notes). In the present design the VFB
        break alone reads 27 to 110 degrees and the CS-gate break 14 to 87 over loads and corners, and
-       the worse is the figure. The light step fails (0.9 to 1.2 V of excursion). Fixed in the benches;
-       the figures stay open and listed.
+       the worse is the figure. The light step fails (0.9 to 1.2 V of excursion, and at ff_hot VOUT is
+       not back in regulation 7 us after the release). Fixed in the benches; the figures stay open and
+       listed.
    * - 3
      - The amplifier's offset at loop_en turns the pass device hard on at ff and 50 uA, and VOUT
        overshoots 1.26 V.

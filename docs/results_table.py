@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Regenerate the README's results table from the last whole sign-off run.
 
-Reads the run's spec/table.md under build/signoff/ldo, the rows of signoff/ldo.toml (and the limits it
+Reads the run's spec/table.md under build/signoff/ldo (and, for a row that some runs left without a
+figure, the figures that the other runs printed), the rows of signoff/ldo.toml (and the limits it
 includes) for their names, and signoff/pending for the open items; writes the table between the
 README's results markers. Usage: python3 docs/results_table.py [CI_LOG]
 """
+import csv
 import datetime
+import glob
 import os
 import re
 import subprocess
@@ -48,6 +51,31 @@ def table_lines():
     return rows
 
 
+def measured_values():
+    """Each row's values that were printed, from the run's values.csv: {row: [(where, value)]}."""
+    values = {}
+    path = os.path.join(RUN, "spec", "values.csv")
+    if not os.path.exists(path):
+        sys.exit(f"error: no values at {os.path.relpath(path, ROOT)}; run make test first")
+    with open(path, newline="") as f:
+        for record in csv.DictReader(f):
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return values
+
+
+def run_values(figure):
+    """A figure as each run of its bench printed it, from the runs' logs: [(run, value)]."""
+    bench, name = figure.split(".", 1)
+    found = []
+    for log in sorted(glob.glob(os.path.join(RUN, "spec", bench, "*", "run.log"))):
+        with open(log) as f:
+            match = re.search(rf"^{re.escape(name)} = ([-+0-9.eE]+)$", f.read(), re.M)
+        if match:
+            found.append((os.path.basename(os.path.dirname(log)).replace("_iload_", " iload="),
+                          float(match.group(1))))
+    return found
+
+
 def run_name(ci_log):
     head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"],
                           capture_output=True, text=True).stdout.strip() or "unknown"
@@ -67,6 +95,7 @@ def main():
     specs, goals = spec_rows()
     by_about = {s["about"]: s for s in specs}
     pending = pending_keys()
+    values = measured_values()
     out = [BEGIN, "",
            "| row | limit | worst | unit | where | netlist | status |",
            "|---|---|---|---|---|---|---|"]
@@ -85,10 +114,21 @@ def main():
             netlist = "extracted"
         else:
             netlist = "-"
+        partial = False
+        printed = values.get(name) or run_values(spec["figure"])
+        if not worst and printed:
+            # some runs printed no figure: show the worst of those that did
+            pick = max if "max" in spec else min
+            where, value = pick(printed, key=lambda item: item[1])
+            worst, partial = f"{value:.5g}", True
+            netlist = "schematic"
         if status.startswith("met"):
             verdict = "met"
         elif f"ldo:spec:{name}" in pending or f"stretch:{name}" in pending:
-            verdict = "pending" if worst else "pending, not built"
+            if partial:
+                verdict = "pending; some runs gave no figure"
+            else:
+                verdict = "pending" if worst else "pending, not built"
         else:
             verdict = "FAILED, not listed"
         if spec.get("stretch"):
