@@ -13,6 +13,12 @@ XM4 FD CSO PG PG sky130_fd_pr__pfet_01v8_lvt L=0.5 W=600 nf=60 ad=89.9 as=89.9 p
 XM5 PG VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=160 nf=40 ad=24.36 as=24.36 pd=180.18 ps=180.18 nrd=0.00088 nrs=0.00088 $ 40 units pull-up
 XM6 FD VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=160 nf=80 ad=23.78 as=23.78 pd=187.78 ps=187.78 nrd=0.00088 nrs=0.00088 $ 80 units: PG falls no faster than its pull-up lifts it
 
+* load tracking
+* A 1:60 copy of the pass device feeds CSO. Above about 0.5 mA its gm, times the follower's gain, outweighs
+* the CS resistor, so the gain from the amplifier's output to PG falls as the load rises and the
+* compensation loop's crossover stays below the PG and CSO poles at 5 mA.
+XMtr CSO PG VIN VIN sky130_fd_pr__pfet_01v8 L=0.17 W=200 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+
 * off state
 XM7 CSO LOOP_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 $ follower gate to VIN
 XM8 PG LOOP_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 nrd=0.007 nrs=0.007 $ keeper: holds PG at VIN against the follower's leakage at ff, 125 C

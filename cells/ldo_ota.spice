@@ -5,28 +5,23 @@
 XMT TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * input pair
-* lvt for CM headroom at 1.62 V, ss, -40 C; 32 um2 a half for offset, L = 2 for gain
-XM1 MIR INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.00875 nrs=0.00875
-XM2 OUT INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.00875 nrs=0.00875
+* lvt for CM headroom at 1.62 V, ss, -40 C. W/L = 0.5 puts it in strong inversion, so its gm is a quarter
+* of the mirror's and the Cc branch (1/gm of the mirror) stays well above the main crossover.
+XM1 MIR INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 OUT INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* mirror load
-* 32 um2 a half: its mismatch counts at the pair's low gm
-XM3 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0175 nrs=0.0175
-XM4 OUT MIR VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0175 nrs=0.0175
-
-* common-gate current buffer
-* Cc current enters at CG and leaves into the mirror node, so VOUT rising pulls OUT down.
-* The buffer's gate sits on the mirror node, a low-impedance point; XM6 takes its 1 uA
-* bias back out of the mirror node so the pair's currents stay balanced.
-XM8 CG VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 $ 1 unit
-XM5 MIR MIR CG VIN sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0035 nrs=0.0035 $ wide: low input impedance at CG
-XM6 MIR VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 $ 1 unit
+* mirror load, split length
+* Cc enters the inner node of the diode side, a low-impedance point that needs no bias of its own, so
+* no current enters the mirror node through one device and leaves through another
+XM3a MIR MIR X3 VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM3b X3 MIR VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM4a OUT MIR X4 VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM4b X4 MIR VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * compensation
-* Cc 2 pF: 1 and 4 pF both gave less phase margin (design notes)
-XCC VOUT CG sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
-* 100 pF MOS capacitor: the Cc loop's dominant pole, crossover below the PG pole at 5 mA
-XCO VSS OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=600 nf=30 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0
+* Cc 4 pF and the 50 pF at OUT set the compensation loop's gain; see the pole table in the design notes
+XCC VOUT X3 sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
+XCO VSS OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=300 nf=15 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0
 
 * preset
 * While PRE is high, 20 uA from XM10 flows into a diode-connected copy of the CS device (XM12, twice its
@@ -44,5 +39,5 @@ XM14 PREB PRE VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24
 * wire loads
 Cw_out OUT VSS 10f
 Cw_mir MIR VSS 5f
-Cw_cg CG VSS 20f
+Cw_x3 X3 VSS 5f
 .ends
