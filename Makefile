@@ -3,6 +3,7 @@ NGSPICE   ?= ngspice
 VERILATOR ?= verilator
 IVERILOG  ?= iverilog
 VVP       ?= vvp
+MAGIC     ?= magic
 
 IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
 SEQ_DIR        := build/seq
@@ -14,7 +15,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check-kit seq test-seq logic test-names
+.PHONY: all sim test check-kit seq test-seq logic test-names layout
 
 all: seq
 
@@ -25,16 +26,24 @@ check-kit:
 
 # the regulator at one corner (default tt), 50 uA and 5 mA, no mismatch samples
 sim: check-kit seq
-	@grep -q '^name = "$(CORNER)"' signoff/ldo.limits.toml || { echo "error: no corner '$(CORNER)'; corners are: $$(sed -n 's/^name = \"\([a-z_]*\)\"$$/\1/p' signoff/ldo.limits.toml | sed -n '1,5p' | tr '\n' ' ')"; exit 1; }
+	@corners=$$(awk '/^\[/ { table = $$0 } table == "[[corner]]" && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/ldo.limits.toml); \
+	echo "$$corners" | grep -qxF -- '$(CORNER)' || { echo "error: no corner '$(CORNER)'; corners are:" $$corners; exit 1; }
 	$(SIGNOFF) sim signoff/ldo.toml regulation --corner $(CORNER) --samples 0
 
 # the whole sign-off, every configuration in signoff/
-test: check-kit seq test-names
+test: check-kit seq layout test-names
 	@status=0; for c in $(CONFIGS); do \
 	  $(SIGNOFF) run $$c -j $(JOBS) 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; exit $$status
+
+# the SC network's layout: Magic draws it from the kit's generators (build/layout/ldo_scnet.gds)
+layout: check-kit
+	@mkdir -p build/layout
+	@rm -f build/layout/ldo_scnet.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/ldo_scnet.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -f build/layout/ldo_scnet.gds || { tail -n 20 build/layout/magic.log; exit 1; }
 
 # wrong corner and kit names must stop with a clear message
 test-names:

@@ -42,9 +42,6 @@ XMpre_n VFB PRE VREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=
 XMpre_p VFB pre_bar VREF VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMpre_bar_n pre_bar PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 XMpre_bar_p pre_bar PRE VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
-* wire loads (estimate)
-Cwire_vfb VFB VSS 5f
-Cwire_top top VSS 3f
-Cwire_bottom1 bottom1 VSS 3f
-Cwire_bottom2 bottom2 VSS 3f
+* no wire-load estimates: the drawn block's extraction carries its wiring (layout/ldo_scnet.tcl)
+* 20 dummy MIM units ring the array, both plates on VSS; shorted, they are not instances here
 .ends ldo_scnet
