@@ -3,7 +3,7 @@
 
 Vin vin 0 dc {vdd} ac 1
 Vref vrefs 0 {vref}
-Xloop vin vrefs fb fb cs cs cc cc loop
+Xloop vin vrefs fb fb cs cs cc cc tg tg loop
 
 .control
 set num_threads=1

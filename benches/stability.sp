@@ -1,36 +1,46 @@
-* stability: loop gain at three breaks, Middlebrook's double injection at each
-* VFB is the main loop alone, VOUT into Cc the compensation loop alone, and the OTA output into the CS
-* gate carries both. The worst margin of the three is the figure. A break whose loop gain stays below
-* 0 dB at every frequency closes no loop there and is reported as such.
+* stability: loop gain at four breaks, Middlebrook's double injection at each
+* VFB is the main loop alone, VOUT into Cc the compensation loop alone, the OTA output into the CS gate
+* carries both, and PG into the load-tracking copy's gate opens the local loop CSO, PG, copy. The worst
+* margin is the figure. The Cc and copy breaks are high-pass (their phase starts near +90 degrees) and
+* may stay below 0 dB at every frequency, where they close no loop; they are reported as such. Phase is
+* continuous from 100 Hz and is not folded, so a loop that passes -180 degrees before it crosses 0 dB
+* reads a negative margin.
 .include "$ROOT/benches/ac_loop.spice"
 
 Vin vin 0 {vdd}
 Vref vrefs 0 {vref}
 
 * VFB
-Xfv vin vrefs fva fvb c1 c1 k1 k1 loop
+Xfv vin vrefs fva fvb c1 c1 k1 k1 t1 t1 loop
 Vfv fvb fva dc 0 ac 1
-Xfi vin vrefs fia fib c2 c2 k2 k2 loop
+Xfi vin vrefs fia fib c2 c2 k2 k2 t2 t2 loop
 Vfi fib fia dc 0
 Ifi 0 fib dc 0 ac 1
 
 * OTA output to CS gate
-Xcv vin vrefs f3 f3 cva cvb k3 k3 loop
+Xcv vin vrefs f3 f3 cva cvb k3 k3 t3 t3 loop
 Vcv cvb cva dc 0 ac 1
-Xci vin vrefs f4 f4 cia cib k4 k4 loop
+Xci vin vrefs f4 f4 cia cib k4 k4 t4 t4 loop
 Vci cib cia dc 0
 Ici 0 cib dc 0 ac 1
 
 * VOUT to Cc
-Xkv vin vrefs f5 f5 c5 c5 kva kvb loop
+Xkv vin vrefs f5 f5 c5 c5 kva kvb t5 t5 loop
 Vkv kvb kva dc 0 ac 1
-Xki vin vrefs f6 f6 c6 c6 kia kib loop
+Xki vin vrefs f6 f6 c6 c6 kia kib t6 t6 loop
 Vki kib kia dc 0
 Iki 0 kib dc 0 ac 1
 
+* PG to the copy's gate
+Xtv vin vrefs f7 f7 c7 c7 k7 k7 tva tvb loop
+Vtv tvb tva dc 0 ac 1
+Xti vin vrefs f8 f8 c8 c8 k8 k8 tia tib loop
+Vti tib tia dc 0
+Iti 0 tib dc 0 ac 1
+
 .control
 set num_threads=1
-save v(fva) v(fvb) i(vfi) v(cva) v(cvb) i(vci) v(kva) v(kvb) i(vki) v(xfv.vout)
+save v(fva) v(fvb) i(vfi) v(cva) v(cvb) i(vci) v(kva) v(kvb) i(vki) v(tva) v(tvb) i(vti) v(xfv.vout)
 
 * the operating point must regulate, within 3% of 1.200 V, or no figure
 op
@@ -48,69 +58,69 @@ let t_cs = (tv*ti - 1)/(tv + ti + 2)
 let tv = -v(kva)/v(kvb)
 let ti = i(vki)/(1 - i(vki))
 let t_cc = (tv*ti - 1)/(tv + ti + 2)
+let tv = -v(tva)/v(tvb)
+let ti = i(vti)/(1 - i(vti))
+let t_tg = (tv*ti - 1)/(tv + ti + 2)
 let db_vfb = db(t_vfb)
 let db_cs = db(t_cs)
 let db_cc = db(t_cc)
+let db_tg = db(t_tg)
 let ph_vfb = 180/pi*cph(t_vfb)
 let ph_cs = 180/pi*cph(t_cs)
 let ph_cc = 180/pi*cph(t_cc)
+let ph_tg = 180/pi*cph(t_tg)
 
-* the main loop and the CS-gate break must cross 0 dB; the Cc loop may stay below it at heavy load
+* the main loop and the CS-gate break must cross 0 dB
 let cc_peak_db = vecmax(db_cc)
+let tg_peak_db = vecmax(db_tg)
 echo "cc_peak_db = $&cc_peak_db"
+echo "tg_peak_db = $&tg_peak_db"
 let fc_vfb = -1
 let fc_cs = -1
 let fc_cc = -1
+let fc_tg = -1
 meas ac fc_vfb when db_vfb=0 fall=last
 meas ac fc_cs when db_cs=0 fall=last
 if cc_peak_db > 0
   meas ac fc_cc when db_cc=0 fall=last
 end
+if tg_peak_db > 0
+  meas ac fc_tg when db_tg=0 fall=last
+end
 meas ac loop_gain_10k_db find db_vfb at=1e4
 echo "loop_gain_10k_db = $&loop_gain_10k_db"
 
-* margin at each crossing, folded into (-180, 180]
 let cc_ok = (cc_peak_db le 0) + (fc_cc gt 0)
-if fc_vfb > 0 & fc_cs > 0 & cc_ok > 0 & abs(vout_dc - 1.2) < 0.036
+let tg_ok = (tg_peak_db le 0) + (fc_tg gt 0)
+if fc_vfb > 0 & fc_cs > 0 & cc_ok > 0 & tg_ok > 0 & abs(vout_dc - 1.2) < 0.036
   meas ac phase_vfb find ph_vfb at=fc_vfb
   meas ac phase_cs find ph_cs at=fc_cs
-  let pm_vfb = 180 + phase_vfb
-  let pm_cs = 180 + phase_cs
-  let pm_cc = 180
-  if fc_cc > 0
-    meas ac phase_cc find ph_cc at=fc_cc
-    let pm_cc = 180 + phase_cc
-  end
-  let pm = vector(3)
-  let pm[0] = pm_vfb
-  let pm[1] = pm_cs
-  let pm[2] = pm_cc
-  let k = 0
-  while k < 3
-    while pm[k] > 180
-      let pm[k] = pm[k] - 360
-    end
-    while pm[k] <= -180
-      let pm[k] = pm[k] + 360
-    end
-    let k = k + 1
-  end
-  let pm_vfb_deg = pm[0]
-  let pm_cs_deg = pm[1]
-  let pm_cc_deg = pm[2]
-  let pm_deg = vecmin(pm)
+  let pm_vfb_deg = 180 + phase_vfb
+  let pm_cs_deg = 180 + phase_cs
+  let pm_deg = min(pm_vfb_deg, pm_cs_deg)
   let fc_vfb_khz = fc_vfb/1e3
   let fc_cs_khz = fc_cs/1e3
-  let fc_cc_khz = fc_cc/1e3
-  echo "pm_deg = $&pm_deg"
   echo "pm_vfb_deg = $&pm_vfb_deg"
   echo "pm_cs_deg = $&pm_cs_deg"
   echo "fc_vfb_khz = $&fc_vfb_khz"
   echo "fc_cs_khz = $&fc_cs_khz"
   if fc_cc > 0
+    meas ac phase_cc find ph_cc at=fc_cc
+    let pm_cc_deg = 180 + phase_cc
+    let pm_deg = min(pm_deg, pm_cc_deg)
+    let fc_cc_khz = fc_cc/1e3
     echo "pm_cc_deg = $&pm_cc_deg"
     echo "fc_cc_khz = $&fc_cc_khz"
   end
+  if fc_tg > 0
+    meas ac phase_tg find ph_tg at=fc_tg
+    let pm_tg_deg = 180 + phase_tg
+    let pm_deg = min(pm_deg, pm_tg_deg)
+    let fc_tg_khz = fc_tg/1e3
+    echo "pm_tg_deg = $&pm_tg_deg"
+    echo "fc_tg_khz = $&fc_tg_khz"
+  end
+  echo "pm_deg = $&pm_deg"
 end
 .endc
 .end

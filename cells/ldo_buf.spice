@@ -1,5 +1,5 @@
 * ldo_buf: gate buffer between the error amplifier and the pass device
-.subckt ldo_buf VIN VSS IN PG LOOP_EN VBN VBP
+.subckt ldo_buf VIN VSS IN PG LOOP_EN VBN VBP SENSE
 * common-source stage
 * resistor load: low gain, wide band, output swings up to VIN
 XM1 CSO IN CSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.007 nrs=0.007 $ wide: gate near the mirror level
@@ -16,8 +16,9 @@ XM6 FD VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=160 nf=80 ad=23.78 as=23.78 pd=
 * load tracking
 * A 1:60 copy of the pass device feeds CSO. Above about 0.5 mA its gm, times the follower's gain, outweighs
 * the CS resistor, so the gain from the amplifier's output to PG falls as the load rises and the
-* compensation loop's crossover stays below the PG and CSO poles at 5 mA.
-XMtr CSO PG VIN VIN sky130_fd_pr__pfet_01v8 L=0.17 W=200 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+* compensation loop's crossover stays below the PG and CSO poles at 5 mA. Its gate (SENSE) is PG in the
+* macro; the port lets the stability bench open the local loop CSO, PG, copy.
+XMtr CSO SENSE VIN VIN sky130_fd_pr__pfet_01v8 L=0.17 W=200 nf=20 ad=58 as=58 pd=411.6 ps=411.6
 
 * off state
 XM7 CSO LOOP_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 $ follower gate to VIN

@@ -9,7 +9,7 @@ Xclk VIN VSS CLK SC_RUN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB ldo_clkgen
 
 * regulation loop
 Xcore VIN VSS VOUT VREF OTA_OUT VBN VBP PRE PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB ldo_core
-Xbuf VIN VSS OTA_OUT PG LOOP_EN VBN VBP ldo_buf
+Xbuf VIN VSS OTA_OUT PG LOOP_EN VBN VBP PG ldo_buf
 Xpass VIN PG VOUT ldo_pass
 
 * power-good comparator
