@@ -38,12 +38,15 @@ test: check-kit seq layout test-names
 	done; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; exit $$status
 
-# the SC network's layout: Magic draws it from the kit's generators (build/layout/ldo_scnet.gds)
+# the drawn leaves' layouts: Magic draws each from the kit's generators (build/layout/CELL.gds)
 layout: check-kit
 	@mkdir -p build/layout
-	@rm -f build/layout/ldo_scnet.gds
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/ldo_scnet.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -f build/layout/ldo_scnet.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	@for c in ldo_scnet ldo_ota; do \
+	  rm -f build/layout/$$c.gds; \
+	  echo "$(MAGIC) ... layout/$$c.tcl"; \
+	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/$$c.tcl < /dev/null > build/layout/$$c.log 2>&1; \
+	  test -f build/layout/$$c.gds || { tail -n 20 build/layout/$$c.log; exit 1; }; \
+	done
 
 # wrong corner and kit names must stop with a clear message
 test-names:

@@ -30,14 +30,13 @@ XCO VSS OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=300 nf=15 ad=0 as=0 pd=0 
 * node. The switch XM9 lies in the diode's source, at VSS: in its drain it could not pass 0.7 V at ss,
 * -40 C from a 1.62 V gate, and OUT ran on to 0.94 V (see the design notes).
 XM10 PSRC VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=80 nf=20 ad=12.18 as=12.18 pd=90.9 ps=90.9 nrd=0.00175 nrs=0.00175 $ 20 units
-XM11 PSRC PREB OUT VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07
+XM11 PSRC PREB OUT VIN sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 $ L = 0.5: at L = 0.15 its off-leakage at ff, 125 C halved the gain at OUT
 XM12 OUT OUT CLAMP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 nrd=0.0035 nrs=0.0035 $ twice the CS device
 XM9 CLAMP PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 $ L = 0.5: its off-leakage at ff, 125 C would load OUT through XM12
 XM13 PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.33 nrs=0.33
 XM14 PREB PRE VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.17 nrs=0.17
 
-* wire loads
-Cw_out OUT VSS 10f
-Cw_mir MIR VSS 5f
-Cw_x3 X3 VSS 5f
+* no wire-load estimates: the drawn block's extraction carries its wiring (layout/ldo_ota.tcl)
+* dummies: one pair half at each end of the input pair (all on TAIL) and one mirror half at each end of
+* the mirror (all on VSS); shorted, they are not instances here
 .ends

@@ -1,5 +1,5 @@
-# Drawing helpers for layout/ldo_scnet.tcl: rectangles in um, vias from the kit's via procs,
-# devices from the kit's generators
+# Drawing helpers for the drawn leaves (layout/ldo_scnet.tcl, layout/ldo_ota.tcl): rectangles in um,
+# vias from the kit's via procs, devices from the kit's generators
 
 proc um {v} { return [format %.3fum [expr {round($v*200)/200.0}]] }
 
@@ -74,4 +74,40 @@ proc pin {name layer x y index} {
     setbox [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
     label $name c $layer
     if {$index > 0} { port make $index }
+}
+
+# ---------------------------------------------------------------- multi-finger MOS (layout/ldo_ota.tcl)
+# The kit's generator takes w per finger and draws the fingers along x at a pitch of l + 0.29, with one
+# m1 strip on each source/drain column and one gate pad a finger on the side named by gate (top or
+# bottom). Its origin sits 0.155 (n) or 0.18 (p) off the diffusion's centre, away from the gate pads.
+
+proc fet_pitch {l} { return [expr {$l + 0.29}] }
+proc fet_width {l nf} { return [expr {$nf*($l + 0.29) + 0.29}] }
+# x of strip k (0 .. nf) of a device centred at x
+proc fet_strip {x l nf k} { return [expr {$x + ($k - $nf/2.0)*($l + 0.29)}] }
+
+# place with the diffusion's centre at (x, yc)
+proc place_fet {name dev w l nf gate x yc} {
+    global fet_cells
+    set key $dev/$w/$l/$nf/$gate
+    set t [expr {$gate eq "top"}]
+    if {![info exists fet_cells($key)]} {
+        set fet_cells($key) [magic::gencell_makecell sky130::$dev w $w l $l nf $nf guard 0 \
+            topc $t botc [expr {!$t}] full_metal 1]
+    }
+    set off [expr {[string match *pfet* $dev] ? 0.18 : 0.155}]
+    place_cell $fet_cells($key) $name $x [expr {$t ? $yc + $off : $yc - $off}]
+}
+
+# m1 bar over all the gate pads of a device centred at x; the pads lie off the diffusion edge ye, below
+# it (dir -1) or above it (dir 1), 0.16 to 0.39 um for n, 0.205 to 0.435 for p. Returns their centre line.
+proc gate_bar {dev x l nf ye dir} {
+    set d [expr {[string match *pfet* $dev] ? 0.045 : 0}]
+    set hw [expr {max($l/2.0 - 0.02, 0.145)}]
+    set x1 [expr {[fet_strip $x $l $nf 0] + 0.145 + $l/2.0 - $hw}]
+    set x2 [expr {[fet_strip $x $l $nf $nf] - 0.145 - $l/2.0 + $hw}]
+    set y1 [expr {$ye + $dir*(0.16 + $d)}]
+    set y2 [expr {$ye + $dir*(0.39 + $d)}]
+    if {$nf > 1} { wire m1 $x1 $y1 $x2 $y2 }
+    return [expr {$ye + $dir*(0.275 + $d)}]
 }
