@@ -20,7 +20,7 @@ Cload vout 0 100p
 
 .control
 set num_threads=1
-save v(vout) v(pgood)
+save v(vout) v(pgood) v(xdut.xota.x3)
 tran 5n 65u
 
 * reference levels: the last microsecond before each edge
@@ -31,6 +31,19 @@ meas tran v_light avg v(vout) from=48u to=49u
 meas tran v_hi2 avg v(vout) from=56u to=57u
 meas tran v_light2 avg v(vout) from=64u to=65u
 meas tran pgood_before find v(pgood) at=25u
+
+* Cc's current enters the inner node X3 of the mirror's split diode device and leaves through its
+* lower half, which works in triode (about 30 mV), so V(X3) is proportional to that half's current; its
+* lowest value over each edge's window, as a fraction of its value at rest, shows whether it cuts off
+meas tran x3_rest avg v(xdut.xota.x3) from=24u to=25u
+meas tran x3_min_1 min v(xdut.xota.x3) from=25u to=33u
+meas tran x3_min_2 min v(xdut.xota.x3) from=33u to=41u
+meas tran x3_min_3 min v(xdut.xota.x3) from=49u to=57u
+meas tran x3_min_4 min v(xdut.xota.x3) from=57u to=65u
+let comp_min_frac = min(x3_min_1, x3_min_2)/x3_rest
+let comp_min_light_frac = min(x3_min_3, x3_min_4)/x3_rest
+echo "comp_min_frac = $&comp_min_frac"
+echo "comp_min_light_frac = $&comp_min_light_frac"
 
 * deviations
 meas tran min_up min v(vout) from=25u to=33u

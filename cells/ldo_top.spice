@@ -8,7 +8,8 @@ Xbias VIN VSS BIAS_EN VBN VBP ldo_bias
 Xclk VIN VSS CLK SC_RUN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB ldo_clkgen
 
 * regulation loop
-Xcore VIN VSS VOUT VREF OTA_OUT VBN VBP PRE PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB ldo_core
+Xota VIN VSS VREF VFB OTA_OUT VOUT VBN VBP PRE ldo_ota
+Xsc VIN VSS VOUT VFB VREF PRE PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB ldo_scnet
 Xbuf VIN VSS OTA_OUT PG LOOP_EN VBN VBP PG ldo_buf
 Xpass VIN PG VOUT ldo_pass
 
@@ -19,6 +20,7 @@ Xpg VIN VSS VOUT VREF CLK CMP_EN CMP ldo_pgcmp
 Cw_vbn VBN VSS 50f
 Cw_vbp VBP VIN 50f
 Cw_ota OTA_OUT VSS 20f
+Cw_vfb VFB VSS 5f
 Cw_clk CLK VSS 30f
 Cw_vref VREF VSS 50f
 .ends

@@ -132,3 +132,83 @@ benches count settling within 2% of 1.200 V, as the rows state, where they had u
 value. Re-run with `signoff sim` at tt (and psrr at ss_cold), the load-step, regulation, psrr and
 stability figures did not change; the wake-up time at tt, 5 mA moved from 15.3 to 16.0 us with the band
 now around 1.200 V.
+
+## The loop, re-planned
+The first cut's compensation loop (Cc from VOUT through a 1 uA common-gate buffer into the mirror node,
+100 pF at the amplifier's output) crossed at f_i = k gm_p / (2 pi C_L) with k = (Cc / C_o) A fixed, and
+gm_p / (2 pi C_L) runs from 1.2 MHz at 50 uA to 89 to 149 MHz at 5 mA. No fixed k served both ends, and
+the buffer's 56 kohm input put a pole at 1.3 MHz inside that loop. The second plan changes three things
+inside the blocks and keeps the block list and the forward path:
+
+- Cc (4 pF) enters the inner node of a split-length mirror device on the diode side. That node sits at
+  30 mV with the lower half in triode, about 9 kohm, so the Cc branch pole is near 4 MHz, and no bias
+  enters the mirror node through one device and leaves through another (L4).
+- The input pair is W/L = 4/8 (32 um2 a half), in strong inversion: its gm is 10 uS at 2 uA a side
+  against 43 uS in each mirror half, so the main crossover f_u = beta gm1 / (2 pi Cc) lies below the Cc
+  branch and the mirror poles.
+- A 1:60 copy of the pass device (200 um) feeds CSO from VIN with its gate on PG. Its gm times the
+  follower's gain is a conductance at CSO that grows with the load: above about 0.5 mA it outweighs the
+  10 kohm load, and the gain A from the amplifier's output to PG falls from 8.8 at 50 uA to about 1 at
+  5 mA (tt). So k falls about nine times while gm_p rises about a hundred times, and at 5 mA the
+  compensation loop no longer closes (its peak gain is -6 dB at tt): the main loop is then a dominant
+  pole at the amplifier's output with VOUT's pole at 8 MHz.
+
+The amplifier's output capacitor is now 50 pF. Figures below are from a closed-loop operating point and
+the stability bench (schematic, `signoff sim` and the same cells in a probe deck, 2026-12-25).
+
+| node or branch | R | C | 50 uA, tt | 5 mA, tt | 5 mA, ss_cold | 5 mA, ff_hot |
+|---|---|---|---|---|---|---|
+| VOUT (pass ro on C_L) | 17.8 kohm at 50 uA, 187 ohm at 5 mA | 107 pF | 83 kHz | 8.0 MHz | 7.6 MHz | 8.4 MHz |
+| gm_p / (2 pi C_L) | gm_p 0.80 mS at 50 uA, 60 to 100 mS at 5 mA | 107 pF | 1.2 MHz | 116 MHz | 149 MHz | 89 MHz |
+| PG (follower 1/gm) | 1.4 to 1.7 kohm | 7 pF at 50 uA, 10 pF and Miller at 5 mA | 17 MHz | 7 to 11 MHz | 6 to 9 MHz | 9 to 13 MHz |
+| CSO | 10 kohm at 50 uA; 0.57 kohm with the copy's feedback at 5 mA | 0.8 pF | 20 MHz | local loop | local loop | local loop |
+| Cc branch (split node) | about 9 kohm | 4 pF | 4 MHz | 4 MHz | 4 MHz | 4 MHz |
+| mirror node | 1 / 43 uS | 0.6 pF | 11 MHz | 11 MHz | 9 MHz | 13 MHz |
+| amplifier output | about 5 Mohm | 50 pF | 0.6 kHz | 0.6 kHz | 0.6 kHz | 0.6 kHz |
+| gain A, amplifier output to PG | | | 8.8 | 1.0 | 0.6 (CS in triode) | 1.1 |
+| k = (Cc / C_o) A | | | 0.69 | 0.075 | | |
+
+From the stability bench (crossovers of the three breaks): at 50 uA f_u = 286 kHz and the compensation
+loop crosses at f_i = 642 kHz (tt), so f_i / f_u = 2.2 against the plan's 3; the worst margin is at the
+CS-gate break, 52 degrees. At 5 mA f_u = 126 kHz and the compensation loop stays below 0 dB. So f_u(5 mA)
+/ f_u(50 uA) = 0.44, and f_i rises from 0.64 MHz at 50 uA to 1.97 MHz at 1 mA and then no longer closes.
+The phase margin over the four loads and five corners is 50.8 to 89 degrees (worst at ff_hot, 50 uA).
+
+Quiescent current at 50 uA, tt, by block: CS resistor 79 uA, follower 40 uA, bias 6 uA, amplifier tail
+4 uA, clock generator 3 uA, PGOOD comparator 2 uA, load-tracking copy 1 uA, about 128 uA against the
+plan's 120 and the specification's 150.
+
+What this plan gives up, with figures: the main loop's gain at 10 kHz fell from 38 to 22 to 31 dB (the
+pair's gm is a third of the first cut's and A falls at heavy load), so the supply rejection at 10 kHz
+is below the plan's 40 dB budget at 5 mA; and f_u of 0.13 to 0.3 MHz is too slow for a 1 us load edge
+without help. At ss_cold, 5 mA the CS device stays in triode (vds 0.07 V against vdsat 0.25 V), worse
+than before, because the copy's 215 uA there flows through it. These stay open; see the results.
+
+## Load steps with the re-planned loop: three attempts
+With the loop of the previous note the 0.5 to 5 mA step moves VOUT by 587 mV at tt (load_step bench,
+schematic), and a probe of the same loop with each SC resistor as its R_eq (a closed-loop transient
+deck outside CI, the same cells) gives dips of 350 to 1095 mV and overshoots of 414 to 723 mV over the
+five corners. A 4.5 mA/us ramp on 100 pF takes VOUT down by 0.3 V in 115 ns if the pass current does not
+follow, so the path from VOUT to the pass gate must answer within about 0.1 us with a gain near 0.5 V/V.
+In the probe, PG needs only 150 mV (tt) to 240 mV (ss_cold) for the whole step, but the amplifier's
+output must move 95 mV first and slews on its 4 uA tail into 50 pF. Three boosts were tried in the probe,
+each at tt, ss_cold and ff_hot:
+
+| attempt | what | dip, tt | dip, ss_cold | why it fell short |
+|---|---|---|---|---|
+| 1 | common-gate detectors at CSO, their sources coupled to VOUT by 3.2 pF MIM, 0.25 to 1 uA at rest | 532 to 588 mV | 964 to 988 mV | the copy's local loop holds CSO at 0.57 to 4 kohm, so 40 uA (0.5 mA) to 260 uA (5 mA) are needed to move it |
+| 2 | PMOS and NMOS with gates coupled to VOUT (2 pF) adding up to tens of uA to the amplifier's tail | 447 mV | 861 mV | the pair (W/L 0.5, strong inversion) passes little more current for the 0.1 to 0.2 V that VFB moves, so the extra tail does not reach OUT |
+| 3 | the same coupled devices as a push-pull straight into OUT, 0.1 to 0.4 uA at rest | 221 to 580 mV | 549 to 865 mV, or no regulation | the two halves' rest currents do not track over corners, so the push-pull shifts OUT's balance and the figures scatter; no size met 300 mV at all three corners |
+
+None of the three is in the design. The load-step rows stay open with the figures of the results table;
+a path from VOUT to the pass gate that is fast at 0.1 us and strong at heavy load without undoing the
+copy's gain reduction is the next work.
+
+## Headroom of the CS device at ss_cold, 5 mA
+With the copy, the CS device at ss, -40 C, 1.62 V, 5 mA carries the 150 uA of its resistor and the copy's
+215 uA, and sits at vds 0.07 V against vdsat 0.25 V (regulation bench prints both as cs_headroom_mv).
+Tried in the stability probe: CS device 20 to 100 um, its switch 10 to 40 um, follower 600 to 1200 um and
+pass device 12000 to 16000 um (copy kept at 1:60). The loop gain at 10 kHz at ss_cold, 5 mA rose from 8 to
+24 dB, but at ff_hot, 50 uA VOUT went to 1.244 V, outside the 3% band, because the wider pass device and
+follower leak more than the load takes, and the margin at ss_cold, 200 uA fell to 29 degrees. Not taken;
+the headroom rows stay open.
