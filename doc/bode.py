@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draw doc/bode.png: the main loop's gain and phase at 50 uA and 5 mA at the corner with the least margin.
 
-Runs the stability bench through `signoff sim` at every corner (schematic, no mismatch), picks the corner
+Runs the stability bench through `signoff sim` at every corner (the drawn amplifier and SC network from
+their extracted layouts, the other blocks schematic; no mismatch), picks the corner
 whose worst margin over the four breaks and four loads is lowest, reruns that corner's decks with the
 loop gain at the VFB break (the main loop) written out, and plots it.
 Usage: python3 doc/bode.py
@@ -77,7 +78,7 @@ def main():
     for ax in (ax_gain, ax_phase):
         ax.grid(True, which="both", linewidth=0.3)
     fig.suptitle(f"Main loop (VFB break) at {corner}, the corner with the least margin "
-                 f"({margins[corner]:.1f} deg); schematic; doc/bode.py", fontsize=9)
+                 f"({margins[corner]:.1f} deg)\ndrawn core extracted, other blocks schematic; doc/bode.py", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(ROOT, "doc", "bode.png"), dpi=80)
     print(f"worst corner {corner}: " + ", ".join(f"{c} {m:.1f}" for c, m in margins.items()))
