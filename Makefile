@@ -15,7 +15,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check-kit seq test-seq logic test-names layout
+.PHONY: all sim test check-kit seq test-seq logic test-names layout plot
 
 all: seq
 
@@ -47,6 +47,15 @@ layout: check-kit
 	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/$$c.tcl < /dev/null > build/layout/$$c.log 2>&1; \
 	  test -f build/layout/$$c.gds || { tail -n 20 build/layout/$$c.log; exit 1; }; \
 	done
+
+# the plots in doc/: the Bode plot from the stability bench, the drawn leaves from their GDS; matplotlib
+# comes from the distribution's python3-matplotlib, for the system's Python
+SYSTEM_PYTHON ?= /usr/bin/python3
+PYTHON_EXE    ?= python3
+plot: check-kit layout
+	@$(SYSTEM_PYTHON) -c 'import matplotlib' 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-matplotlib; }
+	$(SYSTEM_PYTHON) doc/bode.py
+	$(PYTHON_EXE) doc/layout_png.py
 
 # wrong corner and kit names must stop with a clear message
 test-names:

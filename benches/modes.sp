@@ -53,12 +53,10 @@ let tout1 = vecmax(time*out1)
 if ten1 < 22u & tdn < 52u & pg1 > half & tout1 < 48u
   meas tran ten1_x when v(en)=$&half rise=1
   let ramp_t_settle_us = (tout1 - ten1_x)*1e6
-  if ramp_t_settle_us < 0
-    let ramp_t_settle_us = 0
-  end
   let ramp_vout_peak = vecmax(vo*(time lt tdn))
   echo "ramp_vout_peak = $&ramp_vout_peak"
-  if abs(vfin1 - 1.2) < 0.036
+* VOUT last outside the band before EN rose is no wake-up: no figure
+  if abs(vfin1 - 1.2) < 0.036 & ramp_t_settle_us > 0
     echo "ramp_t_settle_us = $&ramp_t_settle_us"
   end
 end
@@ -72,13 +70,10 @@ if ten2 < 55u & pg2 > half & tout2 < tend - 3u
   meas tran ten2_x when v(en)=$&half rise=2
   meas tran vt_x find v(vout) at=$&ten2_x
   let toggle_t_settle_us = (tout2 - ten2_x)*1e6
-  if toggle_t_settle_us < 0
-    let toggle_t_settle_us = 0
-  end
   let toggle_vout_peak = vecmax(vo*(time ge tdn))
   let toggle_vout_at_en = vt_x
   echo "toggle_vout_peak = $&toggle_vout_peak"
-  if abs(vfin2 - 1.2) < 0.036
+  if abs(vfin2 - 1.2) < 0.036 & toggle_t_settle_us > 0
     echo "toggle_t_settle_us = $&toggle_t_settle_us"
   end
   echo "toggle_vout_at_en = $&toggle_vout_at_en"

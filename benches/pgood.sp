@@ -30,9 +30,14 @@ Cw_vref vref 0 50f
 
 .control
 set num_threads=1
-save v(vout) v(cmp) v(pgood) v(clk)
+save v(vout) v(cmp) v(pgood) v(clk) v(xdut.tap)
 tran 2n 92u 0 20n
 let half = vdd/2
+
+* divider tap over the clock period before the slow fall, VOUT at 1.2 V: 25/46 of it, 0.652 V, on a
+* sane operating point; hundreds of volts on a false one
+meas tran tap_v avg v(xdut.tap) from=11u to=12u
+echo "tap_v = $&tap_v"
 
 * PGOOD high before the slow fall, else nothing is measured
 meas tran pg_a find v(pgood) at=12u

@@ -38,6 +38,7 @@ if tloop < tend
   let ivin_edge_ma = vecmax(ivin*pre_run)*1e3
   let vout_before_run = vecmax(vo*pre_run)
   let ivin_peak_ma = 0
+  let periods = 0
   let ta = ten
   while ta + 1u <= tloop
     let tb = ta + 1u
@@ -45,9 +46,13 @@ if tloop < tend
     if -iclk*1e3 > ivin_peak_ma
       let ivin_peak_ma = -iclk*1e3
     end
+    let periods = periods + 1
     let ta = tb
   end
-  echo "ivin_peak_ma = $&ivin_peak_ma"
+* no whole clock period before loop_en: no figure
+  if periods > 0
+    echo "ivin_peak_ma = $&ivin_peak_ma"
+  end
   echo "ivin_edge_ma = $&ivin_edge_ma"
   echo "vout_before_run = $&vout_before_run"
 end
