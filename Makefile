@@ -15,7 +15,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check-kit seq test-seq logic test-names layout plot
+.PHONY: all sim test check-kit seq test-seq logic test-names test-scripts layout plot
 
 all: seq
 
@@ -31,7 +31,7 @@ sim: check-kit seq
 	$(SIGNOFF) sim signoff/ldo.toml regulation --corner $(CORNER) --samples 0
 
 # the whole sign-off, every configuration in signoff/
-test: check-kit seq layout test-names
+test: check-kit seq layout test-names test-scripts
 	@status=0; for c in $(CONFIGS); do \
 	  $(SIGNOFF) run $$c -j $(JOBS) 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
@@ -60,6 +60,10 @@ plot: check-kit layout
 # wrong corner and kit names must stop with a clear message
 test-names:
 	sh tests/names.sh
+
+# the project's own scripts against known inputs (tests/cases/)
+test-scripts:
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 seq: $(SEQ_DIR)/ldo_seq.so
 

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of the regulator was reviewed twice by reading and hand calculation. This page keeps the
-result: each failing case that held for the plan, how severe it is, what the design does about it, and
-the bench or run that covers it, with what that run shows today. Figures are from the schematic (ngspice
-on the kit's continuous models) at the corners of the specification, with no mismatch unless a row says
-so, from the runs named in the README's results table.
+The plan of the regulator was reviewed twice by reading and hand calculation, and its re-planned loop
+was reviewed on the landed schematic (findings L1 to L5, and the review of the second plan, M). This page
+keeps the result: each failing case that held, how severe it is, what the design does about it, and the
+bench and row that cover it. It cites rows by name; their figures are in the README's results table,
+from the run named there, and in the design notes.
 
 Severity: *high* breaks a binding row of the specification at some corner; *medium* breaks a mode or a
 condition of use, or the CI budget; *low* concerns a stretch row.
@@ -26,48 +26,48 @@ First review
      - Miller compensation onto the CS output needs about 0.5 nF, so the margin at 50 uA and the load
        release fail at every corner.
      - high
-     - Indirect compensation: Cc (2 pF) from VOUT into the amplifier's mirror node through a
-       common-gate buffer. The second review's first case showed that this alone does not work; see
-       case 1 below.
-     - stability bench at four loads and every corner: 14 to 37 degrees at the worst load of each
-       corner, below the 45 of the row. Open and listed.
+     - Indirect compensation. The first form, Cc from VOUT into the mirror node through a
+       common-gate buffer, did not work (second review, case 1, and L1 below); Cc now enters the inner
+       node of a split-length mirror device, and a 1:60 copy of the pass device lowers the gain to PG as
+       the load rises.
+     - stability bench at four loads, four breaks, every corner: row phase_margin. Met (results
+       table).
    * - R2
      - PG cannot reach 0.65 V at 1.62 V, ss, -40 C, so VOUT drops out at 5 mA.
      - high
      - Follower W/L 1200 (pfet_01v8_lvt), pass device 12000 um at L = 0.17 um, sized at PG = 0.65 V.
-     - regulation bench prints PG and the CS output. At ss_cold and 5 mA VOUT is 1.194 V, PG 0.654 V,
-       and the CS output sits at 0.097 V, below the plan's 0.15 V floor, so the CS device is in triode
-       and the 10 kHz supply rejection at that corner is only 7.8 dB. Open and listed (psrr_10k).
+     - regulation bench: rows vout_corners and vout_mismatch hold; the CS device's headroom at
+       ss_cold, 5 mA does not (rows cs_headroom and psrr_10k, open and listed; see L2).
    * - R3
      - With only PG clamped during BIAS and PRE, the follower conducts into the clamp (crowbar) or the
        pass device is half on.
      - high
      - loop_en low pulls the follower's gate to VIN and cuts the CS device; PG keeps a keeper.
-     - wakeup bench prints the peak VIN current before loop_en (0.03 to 0.16 mA, averaged over a clock)
-       and the highest VOUT before loop_en (below 6 mV at every corner but ff_hot at 50 uA, where the
-       pass device's leakage lifts VOUT to 0.34 V). Holds.
+     - wakeup bench prints the peak VIN current before loop_en (averaged over a clock period) and the
+       highest VOUT before loop_en, as figures that no row judges; the crowbar would show in the iq and
+       wakeup_time rows, which hold. At ff_hot, 50 uA the pass device's leakage lifts VOUT to about 0.3
+       V before loop_en (design notes).
    * - R4
      - The staircase leaves Ctop/(Ctop + C1) of the error each clock; at Ctop/C1 = 3 wake-up takes 19 to
        20.5 us.
      - high
      - Ctop/C1 = 2, VFB tied to VREF from OFF through PRE.
-     - wakeup_time at every corner: 14.8 to 16.1 us against 20. Holds.
+     - row wakeup_time at every corner. Holds.
    * - R5
      - VFB floats during OFF and follows VOUT to 0 V, so the loop starts from saturation with the pass
        device fully on.
      - high
      - VFB tied to VREF from OFF through PRE.
-     - wakeup_overshoot at 50 uA, every corner, and the modes bench (EN toggled low for 3 us while VOUT
-       is charged, and a VIN ramp with EN low): highest VOUT 1.222 V, and VOUT within 2% 15.6 us after
-       EN rises again at worst. Holds.
+     - rows wakeup_overshoot (50 uA, every corner) and the modes bench's rows (EN toggled low for 3 us
+       while VOUT is charged, and a VIN ramp with EN low). Holds.
    * - R6
      - A registered count and flag make PGOOD 5.5 us late, and a clocked comparator resets on the edge
        that the logic samples.
      - high
      - PGOOD clears on the edge that samples the fourth low decision; the decision is held in an SR
        latch through the comparator's reset.
-     - pgood bench, drops 10 ns after a rising and 10 ns after a falling CLK edge: 4.49 us against 5 at
-       every corner. Holds.
+     - pgood bench, with drops 10 ns after a rising and 10 ns after a falling CLK edge: row
+       pgood_drop at every corner. Holds.
    * - R7
      - With EN high while VIN ramps, the flip-flops start in any state.
      - medium
@@ -87,15 +87,14 @@ First review
      - About 110 whole-circuit transients at 1.5 to 3 min each miss CI's 30 minutes.
      - medium
      - Only measured nodes are saved; runs go in parallel, one ngspice thread each.
-     - One whole-circuit run (regulation, ss_cold, 30 us) takes about 25 s on one core, and the whole
-       sign-off about 8 minutes on 8 cores. CI's total time is in the README. Holds.
+     - CI's total time is printed by CI and given under the README's results table. Holds.
    * - R10
      - The pass device's off-leakage at ff, 125 C, 1.98 V may reach 2 to 10 uA against the 5 uA stretch
        row.
      - low
      - L = 0.17 um in place of 0.15 um (13 uA at VOUT = 1.2 V instead of 170 uA).
-     - powerdown bench at ff_hot: 51 uA with VOUT held near 0.3 V by a 50 uA sink, because the device
-       leaks more at the larger drain voltage of power-down. The stretch row stays unmet and listed.
+     - powerdown bench at ff_hot: the device leaks more at the larger drain voltage of power-down than
+       the 50 uA sink takes. Stretch row powerdown_current, unmet and listed.
 
 Second review
 -------------
@@ -113,12 +112,12 @@ Second review
      - The loop through Cc (mirror, CS stage, follower, pass device) has its own gain of thousands and
        three or more poles, so it oscillates far above the main loop's crossover.
      - high
-     - Re-planned: the CS stage has a 5 kohm resistor load (gain about 5, its pole above 30 MHz) and a
-       100 pF MOS capacitor at the amplifier's output is the Cc loop's one dominant pole.
+     - Re-planned twice: first a resistor-loaded CS stage with a large capacitor at the amplifier's
+       output, which did not hold (L1); now the loop of the design notes' section "The loop,
+       re-planned".
      - Held for the first cut: 80 dB of gain in that loop, crossing unity near 70 to 90 MHz with over
-       400 degrees of lag. After the re-plan the regulation and wake-up benches settle at every corner
-       at 50 uA and 5 mA, but the margin is 14 to 37 degrees at the worst load of each corner (stability
-       bench, the worse of the two breaks). Still open and listed.
+       400 degrees of lag. Now the stability bench breaks the loop inside it (L1 below): row
+       phase_margin. Met.
    * - 2
      - A break at VFB alone leaves the Cc loop closed and reports about 90 degrees while the circuit
        oscillates, and no transient row starts at 50 uA.
@@ -127,11 +126,9 @@ Second review
        and reports the worse margin. The load-step bench adds a step from 50 uA to 5 mA and back, judged
        by two rows of the project's configuration.
      - Held for the first cut: the VFB break alone read over 90 degrees while the Cc loop crossed unity
-       near 70 to 90 MHz with over 400 degrees of lag (design notes). In the present design the VFB
-       break alone reads 27 to 110 degrees and the CS-gate break 14 to 87 over loads and corners, and
-       the worse is the figure. The light step fails (0.9 to 1.2 V of excursion, and at ff_hot VOUT is
-       not back in regulation 7 us after the release). Fixed in the benches; the figures stay open and
-       listed.
+       near 70 to 90 MHz with over 400 degrees of lag (design notes). The bench now has four breaks
+       and reports the worst. Rows phase_margin (met), load_step_light_dv and load_step_light_settle
+       (open and listed).
    * - 3
      - The amplifier's offset at loop_en turns the pass device hard on at ff and 50 uA, and VOUT
        overshoots 1.26 V.
@@ -140,14 +137,71 @@ Second review
        device is off when RUN starts, and the follower's sink (80 uA) limits how fast PG can fall.
        The wake-up row also runs 10 mismatch seeds at ff_cold and ff_hot, 50 uA, as a row of the
        project's configuration.
-     - Held in nominal runs: 1.97 V at ff_hot and 1.61 V at ss_cold before the preset was corrected.
-       After it, 1.221 V at worst without mismatch and 1.242 V over the 20 seeds (ff_hot, 50 uA).
-       Fixed.
+     - Held in nominal runs before the preset was corrected (design notes). Rows wakeup_overshoot and
+       wakeup_overshoot_seeds. Fixed.
    * - 4
      - The PGOOD comparator has no offset budget or mismatch run, so PGOOD can stay high below 1.06 V.
      - high
      - Budget: comparator and divider together within 13 mV at the tap at 3 sigma, that is 8 mV of
        VOUT at 1 sigma. Rows of the project's configuration run trip_v over 30 fixed seeds at tt,
        within the window, and its spread.
-     - 30 seeds at tt: trip from 1.094 to 1.114 V, sigma 5.3 mV against 8 mV. The circuit meets the
-       budget; the rows that hold it are new.
+     - rows pgood_threshold_seeds and pgood_threshold_sigma (30 seeds at tt). Holds.
+
+Review of the re-planned loop (L)
+---------------------------------
+
+The specification's design review measured the first transistor cut's loop on its schematic and found
+L1 to L5. Each is answered by the second plan (design notes, "The loop, re-planned", with its pole table)
+and covered by the run named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 31
+
+   * - #
+     - failing case
+     - severity
+     - fix in the design
+     - test and result
+   * - L1
+     - With k = (Cc / C_o) A fixed, the compensation loop's crossover f_i = k gm_p / (2 pi C_L) rises
+       about 60 times from 50 uA to 5 mA and lands above every pole inside that loop.
+     - high
+     - Cc into the inner node of a split-length mirror device (a low-impedance point, its pole near
+       4 MHz); a 1:60 copy of the pass device at the CS output, so the gain A from the amplifier's
+       output to PG, and with it k, falls about nine times as the load rises. At 5 mA the compensation
+       loop no longer closes.
+     - stability bench: a third break inside the compensation loop (VOUT to Cc) and a fourth that
+       opens the copy's local loop, at four loads and every corner; the worst of all breaks is row
+       phase_margin. Met (results table). The pole table and the ratio f_i / f_u are in the design
+       notes.
+   * - L2
+     - A load-tracking follower alone cannot keep PG ahead at ss, -40 C, and the CS device falls into
+       triode at 5 mA.
+     - high
+     - Not fixed. With the copy, the CS device also carries the copy's current at 5 mA and sits deeper
+       in triode at ss_cold; wider CS, follower and pass devices raised the loop gain there but broke
+       VOUT and the margin at other corners (design notes, "Headroom of the CS device at ss_cold, 5 mA").
+     - regulation bench prints the CS device's and the follower's vds - vdsat at 5 mA; rows
+       cs_headroom and follower_headroom of the project's configuration, every corner. cs_headroom open
+       and listed.
+   * - L3
+     - The landed cells already drew about 136 uA at 50 uA; the plan's additions would pass 150 uA.
+     - high
+     - The common-gate buffer is gone; the copy draws about 1 uA at 50 uA. The per-block table at
+       50 uA, tt, is in the design notes.
+     - row iq at tt. Met.
+   * - L4
+     - A common-gate bias entering the mirror node from one device and leaving through another adds its
+       mismatch as input offset, 12 to 38 mV at VOUT.
+     - high
+     - No bias passes the mirror node: Cc enters the split node of the diode side, with no current of
+       its own. The input pair is sized for the offset budget.
+     - row vout_mismatch, 30 seeds at ss_cold and ss_hot, 5 mA. Met.
+   * - L5
+     - The plan's 45 dB loop gain at 10 kHz contradicted its own crossover and Cc range, and ignored the
+       rejection of the compensation loop.
+     - high
+     - Not met by the re-plan: the main loop's gain at 10 kHz fell (the pair's gm is lower and A falls
+       at heavy load). The attempts to raise it are in the design notes.
+     - psrr bench: row psrr_10k at every corner. Open and listed.

@@ -148,11 +148,30 @@ def verdict(status, pending, stretch):
     fail(f"unknown verdict '{status}' in the report")
 
 
-def netlist_of(spec, status):
+def extracted_cells(run, spec):
+    """The cells that the row's bench simulated from their extracted layouts, as the run's netlists
+    say ('* CELL, extracted by ...' in each run folder's cells.spice)."""
+    folder = os.path.join(run, "spec", spec["figure"].split(".", 1)[0])
+    cells = set()
+    if os.path.isdir(folder):
+        for entry in os.listdir(folder):
+            path = os.path.join(folder, entry, "cells.spice")
+            if os.path.exists(path):
+                with open(path) as f:
+                    cells.update(re.findall(r"^\* (\S+), extracted by ", f.read(), re.M))
+    return sorted(cells)
+
+
+def netlist_of(run, spec, status):
+    """Schematic or extracted, as the run's verdict says; the verdict says 'schematic' for a bench that
+    ran drawn leaves from their extraction, so those are named from the run's netlists."""
     if spec["figure"].startswith("logic."):
         return "RTL, Icarus"
     for kind in ("schematic", "extracted"):
         if kind in status:
+            cells = extracted_cells(run, spec)
+            if kind == "schematic" and cells:
+                return "schematic, " + " and ".join(cells) + " extracted"
             return kind
     return "-"
 
@@ -171,7 +190,7 @@ def table(run, root):
         status, pending, text = rows[name]
         limit, worst, unit, where, table_status = figures_of[spec["about"]]
         said = verdict(status, pending, spec.get("stretch", False))
-        netlist = netlist_of(spec, table_status)
+        netlist = netlist_of(run, spec, table_status)
         if not worst:
             where = no_figure(run, spec, corners, text)
             if where == "no figure" and said.startswith("pending"):

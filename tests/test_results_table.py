@@ -140,3 +140,19 @@ class ResultsTable(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ExtractedLeaves(unittest.TestCase):
+    """A bench that ran drawn leaves from their extraction is named so, though the verdict says schematic."""
+    def test_extracted_leaves_named(self):
+        root = tempfile.mkdtemp()
+        try:
+            shutil.copytree(CASE, root, dirs_exist_ok=True)
+            run = os.path.join(root, "last_run")
+            with open(os.path.join(run, "spec", "pgood", "ss_hot", "cells.spice"), "w") as f:
+                f.write("* The cells of bench pgood\n* ldo_ota, extracted by Magic\n.subckt ldo_ota A\n.ends\n"
+                        "* ldo_scnet, extracted by Magic\n")
+            line = next(l for l in results_table.table(run, root) if l.startswith("| pgood_threshold |"))
+            self.assertIn("| schematic, ldo_ota and ldo_scnet extracted |", line)
+        finally:
+            shutil.rmtree(root)

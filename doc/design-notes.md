@@ -29,14 +29,14 @@ moved from L = 1 to L = 2 um, which raised the amplifier's gain from about 20 to
 ## The Cc loop: the second review's first case holds
 With a current-source-loaded CS stage (gain about 50) the loop gain seen at the OTA output was 80 dB, flat
 to 3 MHz, and crossed unity near 70 to 90 MHz with more than 400 degrees of lag, while a break at VFB alone
-reported over 90 degrees. The CS stage now has a resistor load (5 kohm, gain about 5 and its pole above
-30 MHz), and a 100 pF MOS capacitor at the OTA output is the Cc loop's one dominant pole. Three sweeps of
+reported over 90 degrees. The CS stage was then given a resistor load (5 kohm, gain about 5 and its pole
+above 30 MHz), and a 100 pF MOS capacitor at the OTA output was to be the Cc loop's one dominant pole. Three sweeps of
 the compensation (Cc 0.5 to 5 pF, OTA-output capacitance 5 to 150 pF, tail 1 to 10 uA, CS load 5 to
 20 kohm, buffer bias 0.5 to 8 uA) found no setting with 45 degrees at both 50 uA and 5 mA that also kept
 the output slew needed for wake-up and load steps: the pass device's gm changes about 40 times over the
-load range, while the PG pole and the Cc zero stay put. With the present design (10 kohm CS load, 4 uA
-tail) Cc of 1 and 4 pF in place of 2 pF gave a worst margin of 15 and 7 degrees at tt and ss_cold
-(stability bench), against 14 for 2 pF. The phase margin stays open; see the results.
+load range, while the PG pole and the Cc zero stay put. With the 10 kohm CS load of the next note and a
+4 uA tail, Cc of 1 and 4 pF in place of 2 pF gave a worst margin of 15 and 7 degrees at tt and ss_cold
+(stability bench), against 14 for 2 pF. The loop was then re-planned; see "The loop, re-planned".
 
 ## Wake-up stalled with the error amplifier at a rail
 With VFB tied to VREF and the loop open, the amplifier's offset drove its output to the rail during PRE,
@@ -66,7 +66,7 @@ preset copy with the 10 kohm load first doubled the CS current instead of halvin
 ## Quiescent current over budget in the CS stage
 The quiescent current was 200 uA at typical and 50 uA against 150 uA. Probes in each block's VIN showed
 187 uA in ldo_buf, most of it in the CS stage's 5 kohm load, which has to drop the pass device's VSG plus
-the follower's (0.77 V at that load). The load is now 10 kohm, and the quiescent current 130 uA. The CS
+the follower's (0.77 V at that load). The load became 10 kohm, and the quiescent current 130 uA. The CS
 stage's gain doubles, which raised the 10 kHz supply rejection by 1.4 to 3 dB at four corners and cut the
 0.5 to 5 mA step's excursion, but lowered the phase margin at the worst point from 21 to 14 degrees.
 
@@ -84,15 +84,29 @@ point ngspice reported a singular matrix in the PGOOD divider and fell back on g
 settled on a false solution with up to 1500 V along the chain. The xhigh_po model's resistance depends on
 the voltage across it and turns negative beyond about 66 V a segment, so such a solution holds. Moving the
 divider's cut from its bottom to its top made the same happen in a nominal run, and source stepping in
-place of gmin stepping still overflowed in 10 of 60 seeds. The divider is now res_high_po, whose model is
-linear, and has no cut.
+place of gmin stepping still overflowed in 10 of 60 seeds. The divider was then moved to res_high_po, whose model
+is linear.
+
+The specification names res_xhigh_po, and the divider is back on it (46 segments of l = 8 um, 1.16 Mohm).
+Nodesets did not keep the search off the false solutions; what does is an `.ic` that holds every divider
+node, and the model's two body nodes in each segment, at 0 V through the operating point and lets them go
+at the transient's first step. The pgood bench prints the tap's voltage before the slow fall: 0.652 V at
+tt, and 0.649 to 0.656 V over the 30 mismatch seeds (`signoff sim` of the pgood bench at tt, 2026-12-25),
+against 25/46 of 1.2 V = 0.652 V; a false point puts hundreds of volts there. Two limits of the kit's model
+in ngspice stay: the body is a behavioural resistor, so it loses its temperature coefficient (the tap is a
+ratio, so the trip point does not move with it) and it makes no noise. A .noise run of one segment with
+1 uA through it, 1 to 10 kHz at tt (a deck outside CI), gives 0.17 uV at its end against 1.94 uV for
+res_high_po and for a linear 25.2 kohm resistor: only the two heads are heard. By hand, the sampled noise at
+the comparator's input is the hold capacitor's kT/C, 91 uV rms on 0.5 pF whatever the divider's value,
+against the 8 mV of the trip point's spread; the silent model is listed as an open review item.
 
 ## Load step from 50 uA collapses VOUT
 A step from 50 uA to 5 mA in 1 us (the second review's second case asked for it) pulls VOUT from 1.20 V to
 below 0.1 V at every corner. The Cc current that the step demands is several times the buffer's 1 uA
 bias, so the buffer cuts off and only the amplifier's 4 uA tail moves the 100 pF output node, at
-0.04 V/us. The release from 5 mA overshoots for the same reason: at ff, 125 C VOUT reaches VIN. Open and
-listed; a faster path from VOUT to PG is needed.
+0.04 V/us. The release from 5 mA overshoots for the same reason: at ff, 125 C VOUT reaches VIN. The
+buffer is gone with the re-plan, and the light step is still open; see "Load steps with the re-planned
+loop: three attempts".
 
 ## CS stage at its floor at ss, -40 C and 5 mA
 At ss, -40 C, 1.62 V and 5 mA the pass device needs PG at 0.65 V, and the follower drops 0.56 V there, so
@@ -212,3 +226,24 @@ pass device 12000 to 16000 um (copy kept at 1:60). The loop gain at 10 kHz at ss
 24 dB, but at ff_hot, 50 uA VOUT went to 1.244 V, outside the 3% band, because the wider pass device and
 follower leak more than the load takes, and the margin at ss_cold, 200 uA fell to 29 degrees. Not taken;
 the headroom rows stay open.
+
+## Preset switch leaked the amplifier's gain away at ff, 125 C
+With the split-length mirror the amplifier's output resistance rose, and the preset switch XM11 (a PMOS at
+L = 0.15 um from the preset source to OUT, off in RUN) leaked enough at ff, 125 C to halve the DC gain at
+OUT: VOUT sat at 1.227 V at ff_hot, 50 uA (regulation bench), the loop's gain too low to pull the
+amplifier's offset and the pass device's leakage back. At L = 0.5 um its off-current falls by more than
+ten times and VOUT is 1.2006 V there (same bench and corner).
+
+## Drawing the two leaves: rule and matching failures
+The SC network and the error amplifier are drawn by short Magic scripts from the kit's generators
+(layout/). Each failure below was found by `signoff run` on the core's configuration (Magic's and
+KLayout's rule decks, LVS, the core rows) and fixed in the script:
+
+- met1.2: a via1 landing on a strip narrower than the via's enclosure; the strip is widened under every
+  via1.
+- capm.11: the MIM array too close to unrelated metal 3 at its edge; the array moved 0.5 um away.
+- met3.6: a short met3 stub below the minimum area; padded to it.
+- Matching: with the trunks of C1's and C2's bottom plates side by side, their extracted couplings were
+  22.0 fF against 19.8 fF; the top plates' trunk now runs between them, so each sees the same neighbour.
+- LU.2: the MOS capacitor's rows had no tap within reach; a tap rail runs above them.
+- LVS: port labels placed on a layer the extraction did not join to the net; moved onto the vias.
