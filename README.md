@@ -95,37 +95,44 @@ Made by `.ci/run` (which calls `make test`) on a fresh clone at commit 80c6243, 
 
 <!-- end of results -->
 
-The specification judges the quiescent current at tt and the power-down current at ff_hot alone, so the
-sign-off runs those benches only there. Run at the other corners with `signoff sim` (schematic, no
-mismatch, 2026-12-25), the quiescent current at 50 uA is 157 uA at ss_cold, 97 uA at ss_hot, 169 uA at
-ff_cold and 70 uA at ff_hot, and the power-down current is 0.014 uA at tt, 0.004 uA at ss_cold, 0.77 uA at
-ss_hot and 0.009 uA at ff_cold.
+Two limits are judged at one corner only: the quiescent current at tt and the power-down current at
+ff_hot. Their figures at every corner, from `signoff sim` of the iq and powerdown benches (schematic with
+the drawn leaves extracted, no mismatch; run named below the table):
 
-![Loop gain at the CS-gate break, typical corner, 50 uA and 5 mA](doc/bode_tt.png)
+IQ_TABLE
 
-The loop gain above is drawn by `doc/bode.py` from the stability bench at the typical corner (schematic).
-At 50 uA it crosses 0 dB at 550 kHz with 22 degrees of margin, and at 5 mA at 4.4 MHz with 22 degrees;
-the phase-margin row is open.
+signoff's row lines and the run's table say "on the schematic" for a bench that ran the drawn leaves from
+their extraction; the netlist column above reads the run's netlists and names those leaves.
 
-One whole-circuit transient (the regulation bench at ss_cold, one load, 30 us) takes about 25 s on one
-core, against the 90 s that the CI budget allows.
+![Main loop's gain and phase at 50 uA and 5 mA, at the corner with the least margin](doc/bode.png)
+
+The loop gain above is drawn by `doc/bode.py` (`make plot`) from the stability bench at the corner with
+the least phase margin, at the VFB break (the main loop), with the drawn leaves extracted. Its margins are
+those of the phase_margin row in the table.
+
+Layouts of the two drawn leaves (`make plot` renders them from the GDS that `make layout` draws):
+
+![SC network](doc/ldo_scnet_layout.png) ![Error amplifier](doc/ldo_ota_layout.png)
 
 ## Using it
 
-Two commands, run from the project's root. Both build what they need (the sequencer's Verilator model for
-ngspice's d_cosim) under build/.
+Run from the project's root. Each target builds what it needs (the sequencer's Verilator model for
+ngspice's d_cosim, the drawn leaves' GDS) under build/.
 
 | command | what it does |
 |---|---|
 | `make sim` | runs the whole regulator with its sequencer at the typical corner, at 50 uA and 5 mA, and prints VOUT, PG and the CS stage's output; `make sim CORNER=ss_cold` picks another corner |
-| `make test` | the whole sign-off: `signoff run` on every configuration in signoff/, then the list of open items |
+| `make layout` | draws ldo_scnet and ldo_ota in Magic from the kit's device generators (build/layout/) |
+| `make test` | the whole sign-off: `signoff run` on every configuration in signoff/ (the macro, and the drawn core's DRC, LVS and rows), the scripts' unit tests, then the list of open items |
+| `make plot` | redraws doc/bode.png from the stability bench and the layout pictures from the GDS; it installs python3-matplotlib from the distribution's packages if the system's Python lacks it |
 
 A wrong corner or kit name stops with a clear message (`make test-names` checks that).
 
 The project needs `signoff`, the sign-off command installed on the design machines. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
 list of open items in signoff/pending, which CI prints. The other tools are ngspice 45 (with XSPICE and
-d_cosim), Verilator, Icarus Verilog and the sky130A kit under PDK_ROOT.
+d_cosim), Verilator, Icarus Verilog, Magic and Netgen, KLayout's Python module for the layout pictures,
+and the sky130A kit under PDK_ROOT.
 
 Conditions of use: EN is the macro's reset and must stay low until VIN has reached 1.62 V, and CLK must run
 whenever EN is high. An internal power-on reset and a clock-loss detector are further work.
@@ -138,5 +145,6 @@ whenever EN is high. An internal power-on reset and a clock-loss detector are fu
 | rtl/ | the sequencer, SystemVerilog |
 | benches/ | ngspice decks, one for each group of figures of the specification; harness.spice is the macro with its drive, shared by the whole-circuit decks |
 | signoff/ | the locked limits, the project's configuration and the list of open items |
-| tests/ | the sequencer's testbenches and the name checks |
+| layout/ | the Magic scripts that draw the two leaves of the core from the kit's generators |
+| tests/ | the sequencer's testbenches, the name checks, the scripts' unit tests with their inputs (cases/), and the planted faults (faults/) |
 | doc/ | design notes, the design review table (design_review.rst), the plots and their generators |

@@ -247,3 +247,52 @@ KLayout's rule decks, LVS, the core rows) and fixed in the script:
   22.0 fF against 19.8 fF; the top plates' trunk now runs between them, so each sees the same neighbour.
 - LU.2: the MOS capacitor's rows had no tap within reach; a tap rail runs above them.
 - LVS: port labels placed on a layer the extraction did not join to the net; moved onto the vias.
+
+## Crossings of the ranges that the five corners do not visit
+The sign-off corners pair ss transistors with high resistors and capacitors at 1.62 V, and ff with low
+ones at 1.98 V. Each block's shortest bench was run once at five crossings (schematic with the drawn
+leaves extracted, no mismatch, `signoff sim` of a scratch configuration outside the project that adds
+these corners to a copy of the locked table, 2026-12-25, on the circuit of commit 3651cab): X1 ss, 1.98 V,
+-40 C, res and cap high; X2 ff, 1.62 V, 125 C, low; X3a ff, 1.98 V, 125 C, high; X3b ff, 1.62 V, 125 C,
+high; X4 ss, 1.62 V, -40 C, low.
+
+| bench (limit) | X1 | X2 | X3a | X3b | X4 |
+|---|---|---|---|---|---|
+| VOUT at 50 uA / 5 mA, V (1.164 to 1.236) | 1.198 / 1.195 | 1.202 / 1.192 | 1.204 / 1.194 | 1.202 / 1.191 | 1.197 / 1.137, missed |
+| CS / follower headroom at 5 mA, mV (30) | 315 / 967 | 880 / 1016 | 1349 / 1422 | 914 / 1026 | -269, missed / 586 |
+| worst phase margin, deg (45) | 40.3 at 200 uA, missed | 50.1 | 59.2 | 58.5 | 52.5; none at 5 mA |
+| PSRR at 10 kHz, dB (35) | 25.4, missed | 22.7, missed | 24.3, missed | 20.8, missed | no figure |
+| bias start, us (3) | 0.90 | 0.84 | 0.95 | 1.02 | 0.89 |
+| wake-up time at 5 mA, us (20) | 17.03 | 17.75 | 17.59 | 19.04 | no figure |
+| wake-up peak at 50 uA / 5 mA, V (1.26) | 1.199 / 1.196 | 1.203 / 1.192 | 1.205 / 1.195 | 1.203 / 1.192 | 1.198 / none |
+| VOUT at PGOOD, V (1.08) | 1.144 / 1.140 | 1.155 / 1.132 | 1.172 / 1.151 | 1.164 / 1.135 | 1.129 / none |
+| PGOOD trip, V / drop, us | 1.102 / 4.49 | 1.102 / 4.49 | 1.102 / 4.49 | 1.104 / 4.49 | 1.102 / 4.49 |
+| iq at 50 uA, uA (150, judged at tt) | 156.5 | 80.7 | 51.0 | 59.3 | 213.1 |
+
+Two blocks miss rows only at the crossings, and neither is mended yet; both stand in the open items:
+
+- X4, 5 mA: ldo_buf cannot pull PG low enough. PG sits at its floor of 0.657 V, so the pass device has
+  0.963 V of VSG against its 0.987 V threshold there, and VOUT falls to 1.137 V. The CS device is in
+  triode (vds 0.053 V against vdsat 0.32 V) carrying 402 uA: about 190 uA from its resistor, whose value
+  is low at this corner, and 213 uA from the load-tracking copy, whose VSD of 1.54 V against the pass
+  device's 0.46 V gives it 2.6 times its 1:60 share. The locked ss_cold corner sits at the same edge
+  (1.186 V at its operating point; the cs_headroom row). Mends to try: a cascode on the copy so that its
+  drain follows VOUT, and a wider CS device and switch.
+- X1, 200 uA: 40.3 degrees. At 1.98 V the CS output rises from 0.27 to 0.66 V, the CS device's and the
+  copy's conductances at that node fall, and the compensation loop's peak gain rises from 14.9 to
+  21.2 dB, its crossover from 1.34 to 1.82 MHz. About 6 dB less gain in that loop at high VIN is needed,
+  and the 50 uA margin of about 50 degrees at X1 and X2 leaves little room to take it from Cc or C_o.
+
+## Wake-up at ff, 125 C and 50 uA: one dip, not monotonic
+Before loop_en the pass device's leakage (51 uA against the 50 uA load) holds VOUT at 0.336 V. During PRE
+the SC network ties VFB to VREF, so its divider holds the charge of VOUT = 0.336 V against VFB = 0.6 V;
+after release VFB - VOUT / 2 starts at 0.432 V and decays through the SC resistors with a time constant
+of about 2.7 us (0.307 V at 8 us, 0.071 V at 12 us). The loop aims at 1.2 V less twice that offset. The
+preset amplifier output lets PG fall by 0.12 V within 0.2 us, VOUT overshoots that moving target to
+0.998 V at 7.7 us, the amplifier's 4 uA tail slews its output back, and VOUT sags at about 0.04 V/us to
+0.898 V at 10.5 us before it rises monotonically by about 2 mV a clock, within 2% from 15.3 us (probe of
+the wakeup bench's deck at ff_hot, 50 uA, schematic with the drawn leaves extracted). PGOOD stays low
+through the dip, and the rows hold there (wakeup_overshoot, pgood_wakeup, wakeup_time). The same decay
+sets the wake-up time at every corner. Not changed: a VFB that starts at VOUT / 2 (the SC clock running
+through BIAS and PRE) would remove the dip and shorten the wake-up, but it starts the loop from its whole
+error, and the overshoot over mismatch seeds at ff would have to be shown again; it is listed.
