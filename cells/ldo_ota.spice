@@ -7,8 +7,14 @@ XMT TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4 ad=4.64 as=4.64 pd=34
 * input pair
 * lvt for CM headroom at 1.62 V, ss, -40 C. W/L = 0.5 puts it in strong inversion, so its gm is a quarter
 * of the mirror's and the Cc branch (1/gm of the mirror) stays well above the main crossover.
-XM1 MIR INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 OUT INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 72 um2 a half for the offset budget of 8 mV at 3 sigma. The kit's matching constants (continuous
+* models, matching constants) are 10.89 mV um for the lvt PMOS threshold and 3.356 mV um for the NMOS,
+* so each half has 1.28 mV at 1 sigma. A threshold step moves the input offset by 0.65 to 0.79 of itself
+* in a pair half and by 1.4 to 2.2 in a mirror device (operating-point sensitivities over the corners),
+* so the pair adds 3.5 to 4.3 mV and the mirror 5.7 to 6.8 mV at 3 sigma: 7.1 to 7.8 mV in all, where
+* the old 32 um2 halves gave 8.6 to 8.8 mV.
+XM1 MIR INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=12 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2 OUT INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=12 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * mirror load, split length
 * Cc enters the inner node of the diode side, a low-impedance point that needs no bias of its own, so
