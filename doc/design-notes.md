@@ -296,3 +296,48 @@ through the dip, and the rows hold there (wakeup_overshoot, pgood_wakeup, wakeup
 sets the wake-up time at every corner. Not changed: a VFB that starts at VOUT / 2 (the SC clock running
 through BIAS and PRE) would remove the dip and shorten the wake-up, but it starts the loop from its whole
 error, and the overshoot over mismatch seeds at ff would have to be shown again; it is listed.
+
+## Supply rejection at 10 kHz: attempts
+The psrr_10k row asks for 35 dB at 10 kHz and 5 mA, and the present loop gives 22.2 to 26.5 dB at four
+corners and -9.9 dB at ss_cold (psrr bench, schematic with the drawn leaves extracted). At ss_cold the CS
+device is in triode, with cs_headroom at -179 mV (regulation bench, 5 mA), because it carries about 140 uA
+from its resistor and 215 uA from the load-tracking copy, which runs at 2.6 times its 1:60 share there.
+The loop gain at 10 kHz at that point is 8 dB (stability bench).
+
+Each attempt below was a sizing change within the present blocks, checked with `signoff sim` of the psrr
+bench at ss_cold, tt and ff_hot, the stability bench at ss_cold, tt and ff_hot, and the regulation bench
+at ss_cold, 5 mA, for the headroom. Attempt 1 ran with the drawn leaves extracted. Attempts 2 to 4 change
+the error amplifier, so they ran with every block as schematic (`--schematic`), and their layout was not
+redrawn. The psrr figures of attempt 3 come from a probe deck outside CI that holds the psrr bench's
+circuit and agrees with the bench within 0.05 dB. The iq bench, ss_hot and ff_cold were not run for any
+attempt. Before each attempt the expected figure was worked out by hand, and it is given in the table.
+The cells are unchanged.
+
+| attempt | change | expected | figures | why it fell short |
+|---|---|---|---|---|
+| 0 | CS device 20 to 100 um, its switch 10 to 40 um, follower 600 to 1200 um, pass device 12000 to 16000 um, copy kept at 1:60 (see "Headroom of the CS device at ss_cold, 5 mA") | CS saturated at ss_cold | loop gain at 10 kHz, ss_cold, 5 mA from 8 to 24 dB | VOUT 1.244 V at ff_hot, 50 uA (leakage of the wider pass device and follower), 29 degrees at ss_cold, 200 uA |
+| 1 | ldo_buf alone: copy 1:60 to 1:120 (W 200 to 100 um), CS switch 10 to 40 um | copy halves the conductance at CSO at 5 mA (1.75 to 0.93 mS at tt), so A and the loop gain at 10 kHz rise by about 3 dB, psrr about 27 dB at tt. CS current at ss_cold 355 to 250 uA, switch drop 27 to 5 mV, headroom about -30 mV | psrr 29.4 dB at tt, 30.5 at ff_hot, 0.1 at ss_cold. cs_headroom -85.8 mV at ss_cold (extracted) | CSO stays at 0.097 V, set by PG less the follower's VSG, so the lower current alone cannot bring vdsat (0.18 V) under vds. Phase margin 35.7 degrees at ss_cold, 200 uA and 46.4 at tt, 1 mA, because A rises at the middle loads too |
+| 2 | attempt 1, plus CS device 20 to 80 um with the preset source in ldo_ota cut from 20 to 5 uA (the preset still leaves 10 uA and 0.1 V on the CS load), follower bias 40 to 20 uA | vdsat about 0.085 V at 250 uA in 80 um, CSO up about 19 mV from the follower, so cs_headroom about +30 mV. gm of the CS device doubles, so A and the 10 kHz gain rise about 6 dB, psrr about 35 dB at tt and 28 at ss_cold | cs_headroom +37.5 mV at ss_cold. psrr 33.7 dB at tt, 32.9 at ff_hot, 26.4 at ss_cold (schematic) | headroom met, psrr not. The compensation loop's gain rises by 10 dB at 200 uA to 1 mA, and its margin falls to 14.7 degrees at ss_cold, 200 uA and 25.1 at tt, 1 mA. ss_cold stays 7 dB below tt, since the copy's extra current there lowers A at 5 mA |
+| 3 | attempt 2, plus the amplifier's output capacitor 50 to 100 pF (XCO 300 to 600 um) | k = (Cc / C_o) A halves, so the middle loads get their margin back, and psrr falls about 6 dB, to about 28 dB at tt | psrr 27.3 dB at tt, 26.6 at ff_hot, 18.0 at ss_cold. Phase margin 41.1 degrees at ss_cold, 200 uA (schematic) | psrr lower, as expected, and the margin still short of 45 degrees |
+| 4 | attempt 2, plus Cc 4 to 2 pF (MIM 44.7 to 31.6 um) | halving Cc halves k at the middle loads, and the VFB break's gain at 10 kHz, beta gm1 / (w Cc) times T_c / (1 + T_c), rises about 3 dB | loop gain at 10 kHz (VFB break) 27.8 to 30.9 dB at tt, psrr unchanged at 33.7 dB at tt, 32.9 at ff_hot, 26.4 at ss_cold. Margin at 1 mA back to 51.6 (ss_cold) and 60.9 degrees (tt) (schematic) | the light-load crossover doubles (412 kHz at tt, 50 uA), and the margin falls to 34.9 degrees at tt, 50 uA and 40.6 at ss_cold, 200 uA. Cc does not enter the rejection (see below) |
+
+The best figures came from attempts 2 and 4: 33.7 dB at tt, 32.9 dB at ff_hot and 26.4 dB at ss_cold, with
+cs_headroom met at +37.5 mV, but neither holds 45 degrees at every load. The best figure that keeps the
+other rows is still that of the present cells.
+
+Attempt 4 shows what sets the rejection. The ripple at VOUT is suppressed by the whole loop gain that
+VOUT sees, the compensation loop's Cc A G / C_o plus the main loop's beta gm1 A G / (w C_o), where G is
+the gain from PG to VOUT. At 10 kHz beta gm1 / w is, by hand, about 80 pF (gm1 near 10 uS) against the
+2 to 4 pF of Cc, so the rejection is about beta gm1 A G / (w C_o) at 5 mA, and Cc only moves the gain
+that the VFB break reads. 35 dB needs that product 3.5 (tt) to 4.4 (ff_cold) times higher than in the
+present cells, and attempt 2 came within 1.3 dB of it at tt. A higher gm1 raises the light-load crossover
+beta gm1 / (2 pi Cc), now 0.25 to 0.3 MHz against the compensation loop's 0.6 to 0.8 MHz, by the same
+factor. A higher A or a smaller C_o raises k = (Cc / C_o) A at 200 uA to 1 mA by the same factor, and
+there the compensation loop already crosses at 1.3 to 2 MHz, close to its 4 MHz Cc-branch pole. So the
+loop would need A at 5 mA to stay near its value at 200 uA to 1 mA, while the load-tracking copy makes
+A fall about nine times from 50 uA to 5 mA. The headroom and the ss_cold rejection appear to share one
+cause, the copy's current at ss, -40 C (2.6 times its share, because its VSD is 1.52 V against the pass
+device's 0.43 V). Two changes outside sizing would address this, and each needs a design review first.
+One is a cascode on the copy, so that its drain follows VOUT. The other is an amplifier tail that grows
+with the load, fed from the sense copy, so that gm1 rises at 5 mA without moving the light-load
+crossover. The psrr_10k and cs_headroom rows stay open.
