@@ -3,8 +3,9 @@
 * carries both, and PG into the load-tracking copy's gate opens the local loop CSO, PG, copy. The worst
 * margin is the figure. The Cc and copy breaks are high-pass (their phase starts near +90 degrees) and
 * may stay below 0 dB at every frequency, where they close no loop; they are reported as such. Phase is
-* continuous from 100 Hz and is not folded, so a loop that passes -180 degrees before it crosses 0 dB
-* reads a negative margin.
+* continuous from 100 Hz and is not folded downwards, so a loop that passes -180 degrees before it
+* crosses 0 dB reads a negative margin. A phase above +180 degrees at the crossover (a high-pass break
+* whose phase rose through +180 at a gain peak) is the same angle less 360 degrees, and is read so.
 .include "$ROOT/benches/ac_loop.spice"
 
 Vin vin 0 {vdd}
@@ -94,7 +95,9 @@ let cc_ok = (cc_peak_db le 0) + (fc_cc gt 0)
 let tg_ok = (tg_peak_db le 0) + (fc_tg gt 0)
 if fc_vfb > 0 & fc_cs > 0 & cc_ok > 0 & tg_ok > 0 & abs(vout_dc - 1.2) < 0.036
   meas ac phase_vfb find ph_vfb at=fc_vfb
+  let phase_vfb = phase_vfb - 360*(phase_vfb gt 180)
   meas ac phase_cs find ph_cs at=fc_cs
+  let phase_cs = phase_cs - 360*(phase_cs gt 180)
   let pm_vfb_deg = 180 + phase_vfb
   let pm_cs_deg = 180 + phase_cs
   let pm_deg = min(pm_vfb_deg, pm_cs_deg)
@@ -106,6 +109,7 @@ if fc_vfb > 0 & fc_cs > 0 & cc_ok > 0 & tg_ok > 0 & abs(vout_dc - 1.2) < 0.036
   echo "fc_cs_khz = $&fc_cs_khz"
   if fc_cc > 0
     meas ac phase_cc find ph_cc at=fc_cc
+    let phase_cc = phase_cc - 360*(phase_cc gt 180)
     let pm_cc_deg = 180 + phase_cc
     let pm_deg = min(pm_deg, pm_cc_deg)
     let fc_cc_khz = fc_cc/1e3
@@ -114,6 +118,7 @@ if fc_vfb > 0 & fc_cs > 0 & cc_ok > 0 & tg_ok > 0 & abs(vout_dc - 1.2) < 0.036
   end
   if fc_tg > 0
     meas ac phase_tg find ph_tg at=fc_tg
+    let phase_tg = phase_tg - 360*(phase_tg gt 180)
     let pm_tg_deg = 180 + phase_tg
     let pm_deg = min(pm_deg, pm_tg_deg)
     let fc_tg_khz = fc_tg/1e3

@@ -205,3 +205,92 @@ and covered by the run named here.
      - Not met by the re-plan: the main loop's gain at 10 kHz fell (the pair's gm is lower and A falls
        at heavy load). The attempts to raise it are in the design notes.
      - psrr bench: row psrr_10k at every corner. Open and listed.
+
+Review of the second plan (M)
+-----------------------------
+
+A helper who had no part in the second plan tried to break it on the landed schematic (the two drawn
+leaves taken from their extraction, input pair W/L 6/12), with the project's benches at single corners
+and operating-point, small-signal and kick probes built on the stability bench's loop, outside CI, on
+2026-12-25. It did not run the load steps, ripple, line step or pgood benches, the wake-up at corners
+other than ss_cold and ss_hot, ss_hot regulation with mismatch, the crossings X2 and X3, or any
+transient start-up from a forced state. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 31
+
+   * - #
+     - failing case
+     - severity
+     - fix in the design
+     - test and result
+   * - M1
+     - At ss, -40 C, 1.62 V the amplifier's tail is in triode at every load (|vds| 74 mV against 92 mV of
+       vdsat): the pair needs 0.95 V of VSG against 1.02 V of VIN - VREF. The tail runs 17% below its
+       bias and passes 0.40 of VIN's ripple to its node. The earlier W/L 4/8 pair was the same.
+     - high (adds to the supply rejection at ss_cold)
+     - Not fixed. It shares its corner with M2 and M3.
+     - operating-point probe at ss_cold; no row. Listed among the open items.
+   * - M2
+     - Supply rejection at 10 kHz, 5 mA: VIN's ripple is amplified at ss_cold (-9.9 dB), and the other
+       corners miss the row by 8.5 to 12.8 dB. With the main loop opened, PG follows only 0.555 of VIN
+       at ss_cold against 0.98 at tt, because the CS device in triode holds CSO and the copy feeds it
+       from VIN.
+     - high
+     - Not fixed. Four sizing attempts are recorded (design notes, "Supply rejection at 10 kHz:
+       attempts"), and the analysis there shows what the plan limits.
+     - psrr bench, row psrr_10k at every corner. Open and listed.
+   * - M3
+     - VOUT at ss_cold, 5 mA sits 21.6 mV low (1.1784 V nominal) against the plan's 2 mV of finite-gain
+       error: the gain from the amplifier's output to PG is 0.6 there. The 30 seeds pass with the worst
+       3.9 mV inside the limit; the mean less 3 sigma (6.19 mV a sigma) lies below it.
+     - high
+     - Not fixed; the same cause as M2 and the CS headroom (the copy's current at ss, -40 C).
+     - row vout_mismatch at ss_cold and ss_hot (met by these 30 seeds) and cs_headroom (open and
+       listed).
+   * - M4
+     - The stability bench read 424 degrees for the copy's local loop at ss_hot, 5 mA: that break's
+       phase rises through +180 degrees at a 27 dB gain peak, and the unwrapped phase carried an extra
+       360 degrees to the crossover. A closed-loop kick showed the loop stable, with 64 degrees.
+     - medium (a figure that could pass unseen)
+     - The bench now reads a phase above +180 degrees at a crossover as that angle less 360 degrees; a
+       phase below -180 degrees still reads as a negative margin.
+     - stability bench at ss_hot (see the design notes' entry for the run). A bench test on a known
+       transfer function was not written; it stays listed.
+   * - M5
+     - At 50 uA the compensation loop crosses only 2.40 to 2.59 times above the main loop at tt, ss_hot
+       and ff_cold, where the plan asks for 3; the margin goal of 54 degrees is missed at ff_hot, 50 uA
+       (49.6) and ss_cold, 200 uA (50.7).
+     - medium (the row of 45 degrees holds)
+     - Not changed; the plan's ratio stands as a goal.
+     - stability bench, row phase_margin. Met.
+   * - M6
+     - At X1 (ss, 1.98 V, -40 C) the margin at 200 uA is 40.8 degrees and at 1 mA the Cc branch's pole
+       (3.9 MHz) lies below twice the compensation loop's crossover (5.0 MHz). At X4 (ss, 1.62 V,
+       -40 C, low resistors) VOUT is 1.163 V at 5 mA; at the locked ss_cold corner the regulator drops
+       out between 6 and 7 mA.
+     - high (at crossings of the ranges that the five corners do not visit)
+     - Not fixed; both crossings were recorded before (design notes, "Crossings of the ranges") and
+       stand among the open items.
+     - stability and regulation benches at X1 and X4 (scratch configuration outside CI). Listed.
+   * - M7
+     - At ss_cold, 5 mA the wake-up takes 27.3 us: VOUT's final level (1.1784 V) lies 2.4 mV inside the
+       2% band, and the soft approach through the SC divider takes about 10 us to close the last
+       2%. The bench then prints no settling time, and the row fails.
+     - high
+     - Not fixed; the same cause as M3. The earlier commit with the 4/8 pair gives no figure there
+       either (wakeup bench, ss_cold).
+     - wakeup bench, row wakeup_time at every corner. Open and listed.
+   * - M8
+     - The quiescent current at tt, 50 uA is 130.4 uA against the plan's budget of 120 uA (the
+       specification's 150 uA row is met).
+     - low (a budget of the plan, not a row)
+     - Not changed. M1 to M3 ask for more current in the same blocks.
+     - iq bench, row iq. Met.
+
+Cases that held in this review: the phase margin at the twenty load and corner points (49.6 to 86.7
+degrees); the copy's local loop under a closed-loop kick at ss_hot, 5 mA; one operating point from
+forced starting states (a DC search at ss_cold, 5 mA and ff_hot, 50 uA, not a transient start-up); the
+follower's headroom; the ranges of CSO (0.08 to 1.89 V) and of the amplifier's output (0.52 to 1.12 V);
+the wake-up at ss_hot, 5 mA (16.7 us).

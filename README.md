@@ -97,9 +97,20 @@ Made by `.ci/run` (which calls `make test`) on a fresh clone at commit 80c6243, 
 
 Two limits are judged at one corner only: the quiescent current at tt and the power-down current at
 ff_hot. Their figures at every corner, from `signoff sim` of the iq and powerdown benches (schematic with
-the drawn leaves extracted, no mismatch; run named below the table):
+the drawn leaves extracted, no mismatch):
 
-IQ_TABLE
+| corner | quiescent current at 50 uA, uA (150 at tt) | power-down current, uA (5 at ff_hot, stretch) |
+|---|---|---|
+| tt | 130.4 | 0.014 |
+| ss_cold | 157.7 | 0.004 |
+| ss_hot | 96.5 | 0.77 |
+| ff_cold | 168.9 | 0.009 |
+| ff_hot | 68.3 | 51.1 |
+
+Run with `signoff sim signoff/ldo.toml iq --corner C` and `... powerdown --corner C` on 2026-12-25, on the
+same cells as the sign-off run named below the results table. The limits apply at tt and ff_hot alone;
+at ss_cold and ff_cold the quiescent current is above 150 uA (its split by block was measured at tt
+only; design notes, "The loop, re-planned").
 
 signoff's row lines and the run's table say "on the schematic" for a bench that ran the drawn leaves from
 their extraction; the netlist column above reads the run's netlists and names those leaves.

@@ -341,3 +341,48 @@ device's 0.43 V). Two changes outside sizing would address this, and each needs 
 One is a cascode on the copy, so that its drain follows VOUT. The other is an amplifier tail that grows
 with the load, fed from the sense copy, so that gm1 rises at 5 mA without moving the light-load
 crossover. The psrr_10k and cs_headroom rows stay open.
+
+## The copy's current at ss, -40 C: a longer copy or a cascode
+The CS device's headroom, the supply rejection and the accuracy at ss_cold, 5 mA share one cause: the
+load-tracking copy (L = 0.17 um, like the pass device) feeds CSO with its drain far below the pass
+device's, so it carries more than its 1:60 share. Operating points of the stability bench's loop at
+5 mA (probe deck outside CI, schematic with the drawn leaves extracted, on the circuit with the W/L 6/12
+pair): the copy carries 135 uA at tt (CSO 0.717 V, VSD 1.08 V against the pass device's 0.61 V), 215 uA
+at ss_cold (CSO 0.097 V) and 59 uA at ff_hot (CSO 1.494 V), against a share of 83 uA. Two mends were
+looked at and neither taken:
+
+- A copy at L = 0.5 um, which would feel its drain less: at 400 to 600 um it carries only 2 to 5 uA at
+  ss_cold and 0.3 to 0.5 uA at ff_hot (same probe), because the pass device's current at L = 0.17 um
+  rests on the threshold's roll-off at short length. A longer copy does not track the pass device at
+  all.
+- A cascode between the copy and CSO with its gate on a fixed level (VREF), so that the copy's drain
+  sits near VOUT: CSO spans 0.10 V (ss_cold) to 1.49 V (ff_hot) at 5 mA, so a cascode source near
+  0.6 V + VSG (about 1.45 V at ss_cold, 1.05 V at ff_hot) would lie below CSO at ff_hot and cut the
+  copy off there, where the compensation loop relies on it to stay below 0 dB at 5 mA. A drain that follows
+  VOUT needs a level shift or a second loop: a change of the block's topology, to be reviewed first.
+
+The headroom, psrr_10k and wakeup_time rows stay open (next note).
+
+## Wake-up at ss, -40 C, 5 mA: VOUT settles 2.4 mV inside the band
+The second plan's review (design review, M7) found the wake-up at ss_cold, 5 mA too slow: VOUT leaves the
+2% band for the last time at 27.3 us after EN and ends at 1.1784 V (wakeup bench, schematic with the drawn
+leaves extracted; VOUT 1.119 V at 20 us, 1.152 V at 23 us, 1.169 V at 26 us), so the bench prints no
+settling time and the row fails. The commit before the W/L 6/12 pair gives no figure there either
+(same bench, vfinal 1.1764 V). The approach is the SC divider's soft start: during PRE VFB is held at
+VREF, and after RUN the divider lets VOUT's error into VFB with a time constant of about 2.7 us (see the
+note on the dip at ff, 125 C), so VOUT closes on its final level exponentially. Where that level lies
+21.6 mV below 1.200 V, as at ss_cold, 5 mA with the CS device in triode (the gain from the amplifier's
+output to PG is 0.6 there), the last 2.4 mV take about 10 us. The fix is the headroom's: with the CS
+stage saturated, the set point rises toward the 1.186 V of the small-signal operating point. The
+attempts on the headroom are recorded in "Headroom of the CS device at ss_cold, 5 mA" and "Supply
+rejection at 10 kHz: attempts" (attempt 2 met the headroom and broke the margin); wakeup_time was not
+run for them. The row stays open with 27.3 us.
+
+## Stability bench read 424 degrees for the copy's loop
+The copy's break is high-pass (its phase starts near +90 degrees). At ss_hot, 5 mA its gain peaks at
+27 dB near 5.5 MHz, and there its continuous phase rises through +180 degrees, so the bench carried an
+extra 360 degrees to the crossover and printed a margin of 424 degrees (design review, M4). A phase
+above +180 degrees at a crossover is now read as that angle less 360 degrees; a phase below -180
+degrees still reads as a negative margin. Re-run (`signoff sim` of the stability bench at ss_hot,
+schematic with the drawn leaves extracted, 2026-12-25): pm_tg_deg 64.3 at 5 mA, where a closed-loop
+kick of the review gave 64 degrees; the row's worst at ss_hot, 53.8 degrees at 50 uA, did not move.
