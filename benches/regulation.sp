@@ -20,27 +20,32 @@ Cload vout 0 100p
 set num_threads=1
 save v(vout) v(pgood) v(xdut.pg) v(xdut.xbuf.cso) v(xdut.xbuf.css) v(xdut.xbuf.fd)
 save @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-tran 5n 30u
-meas tran vout_avg avg v(vout) from=29u to=30u
-meas tran pg_avg avg v(xdut.pg) from=29u to=30u
-meas tran cso_avg avg v(xdut.xbuf.cso) from=29u to=30u
-meas tran pgood_end find v(pgood) at=30u
-meas tran vout_max max v(vout) from=29u to=30u
-meas tran vout_min min v(vout) from=29u to=30u
+tran 5n 50u
+meas tran vout_avg avg v(vout) from=49u to=50u
+meas tran pg_avg avg v(xdut.pg) from=49u to=50u
+meas tran cso_avg avg v(xdut.xbuf.cso) from=49u to=50u
+meas tran pgood_end find v(pgood) at=50u
+meas tran vout_max max v(vout) from=49u to=50u
+meas tran vout_min min v(vout) from=49u to=50u
+meas tran vout_early avg v(vout) from=44u to=45u
+let drift_mv = abs(vout_avg - vout_early)*1e3
+echo "drift_mv = $&drift_mv"
 let vout_pp_mv = (vout_max - vout_min)*1e3
 echo "vout_pp_mv = $&vout_pp_mv"
 * headroom of the CS device and the follower: vds - vdsat over the last period
 let cs_vds_t = v(xdut.xbuf.cso) - v(xdut.xbuf.css)
 let fol_vsd_t = v(xdut.pg) - v(xdut.xbuf.fd)
-meas tran cs_vds avg cs_vds_t from=29u to=30u
-meas tran cs_vdsat avg @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat] from=29u to=30u
-meas tran fol_vsd avg fol_vsd_t from=29u to=30u
-meas tran fol_vdsat avg @m.xdut.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=29u to=30u
+meas tran cs_vds avg cs_vds_t from=49u to=50u
+meas tran cs_vdsat avg @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat] from=49u to=50u
+meas tran fol_vsd avg fol_vsd_t from=49u to=50u
+meas tran fol_vdsat avg @m.xdut.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=49u to=50u
 let cs_headroom_mv = 1e3*(cs_vds - abs(cs_vdsat))
 let follower_headroom_mv = 1e3*(fol_vsd - abs(fol_vdsat))
 
-* a VOUT still moving by 2% of 1.2 V over the last period has not settled: no figure
-if pgood_end > vdd/2 & vout_pp_mv < 24
+* a VOUT still moving by 2% of 1.2 V over the last period, or by 1 mV from its average five periods
+* earlier, has not settled: no figure. At ss, -40 C and 5 mA the main loop crosses near 25 kHz and VOUT
+* creeps up by 10 mV from 30 to 45 us, so the run lasts 50 us
+if pgood_end > vdd/2 & vout_pp_mv < 24 & drift_mv < 1
   echo "vout = $&vout_avg"
   echo "pg_v = $&pg_avg"
   echo "cso_v = $&cso_avg"

@@ -19,13 +19,20 @@ Cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(pgood)
-tran 5n 35u
+tran 5n 50u
 let half = vdd/2
 
-* five clock periods, 30 to 35 us, with PGOOD high throughout
-let window = (time ge 30u)*(time le 35u)
+* five clock periods, 45 to 50 us, with PGOOD high throughout. At ss, -40 C and 5 mA VOUT still
+* creeps up by millivolts a period at 30 us (the main loop crosses at about 25 kHz there), so the
+* window starts late, and the figure stands only where the first and last periods' averages differ by
+* less than 0.5 mV: a drift is not ripple
+let window = (time ge 45u)*(time le 50u)
 let pg_min = vecmin(v(pgood) + 10*(1 - window))
-if pg_min > half
+meas tran vfirst avg v(vout) from=45u to=46u
+meas tran vlast avg v(vout) from=49u to=50u
+let drift_mv = abs(vlast - vfirst)*1e3
+echo "drift_mv = $&drift_mv"
+if pg_min > half & drift_mv < 0.5
   let vmax = vecmax(v(vout)*window)
   let vmin = vecmin(v(vout) + 10*(1 - window))
   let vpp_mv = (vmax - vmin)*1e3

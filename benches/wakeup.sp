@@ -19,8 +19,8 @@ Cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(en) v(pgood) v(xdut.loop_en) i(vin)
-tran 5n 30u
-let tend = 30u
+tran 5n 40u
+let tend = 40u
 let half = vdd/2
 let vo = v(vout)
 let ivin = -i(vin)
@@ -58,7 +58,7 @@ if tloop < tend
 end
 
 * final value: the last whole clock period
-meas tran vfinal avg v(vout) from=29u to=30u
+meas tran vfinal avg v(vout) from=39u to=40u
 * within 2% of 1.200 V, as the row states
 let outside = abs(vo - 1.2) gt 0.024
 let tout = vecmax(time*outside)

@@ -242,13 +242,15 @@ transient start-up from a forced state. Its findings:
        attempts"), and the analysis there shows what the plan limits.
      - psrr bench, row psrr_10k at every corner. Open and listed.
    * - M3
-     - VOUT at ss_cold, 5 mA sits 21.6 mV low (1.1784 V nominal) against the plan's 2 mV of finite-gain
-       error: the gain from the amplifier's output to PG is 0.6 there. The 30 seeds pass with the worst
-       3.9 mV inside the limit; the mean less 3 sigma (6.19 mV a sigma) lies below it.
+     - VOUT at ss_cold, 5 mA sat 21.6 mV low (1.1784 V nominal) against the plan's 2 mV of finite-gain
+       error: the gain from the amplifier's output to PG is 0.6 there. The 30 seeds passed with the
+       worst 3.9 mV inside the limit; the mean less 3 sigma (6.19 mV a sigma) lay below it.
      - high
-     - Not fixed; the same cause as M2 and the CS headroom (the copy's current at ss, -40 C).
-     - row vout_mismatch at ss_cold and ss_hot (met by these 30 seeds) and cs_headroom (open and
-       listed).
+     - Part of it was the bench: VOUT was read at 30 us, still rising. The regulation bench now runs to
+       50 us and judges only a settled VOUT; the nominal is 1.1878 V there, 12.2 mV low (design notes,
+       "Ripple, regulation and wake-up benches read VOUT before it had settled"). The rest shares its
+       cause with M2 and the CS headroom (the copy's current at ss, -40 C) and is not fixed.
+     - row vout_mismatch at ss_cold and ss_hot (results table) and cs_headroom (open and listed).
    * - M4
      - The stability bench read 424 degrees for the copy's local loop at ss_hot, 5 mA: that break's
        phase rises through +180 degrees at a 27 dB gain peak, and the unwrapped phase carried an extra
@@ -275,12 +277,12 @@ transient start-up from a forced state. Its findings:
        stand among the open items.
      - stability and regulation benches at X1 and X4 (scratch configuration outside CI). Listed.
    * - M7
-     - At ss_cold, 5 mA the wake-up takes 27.3 us: VOUT's final level (1.1784 V) lies 2.4 mV inside the
-       2% band, and the soft approach through the SC divider takes about 10 us to close the last
-       2%. The bench then prints no settling time, and the row fails.
+     - At ss_cold, 5 mA the wake-up takes 27.3 us, and the bench printed no settling time: VOUT entered
+       the 2% band at 28.3 us, too close to the end of its 30 us run.
      - high
-     - Not fixed; the same cause as M3. The earlier commit with the 4/8 pair gives no figure there
-       either (wakeup bench, ss_cold).
+     - Not fixed; the main loop crosses near 25 kHz there with the CS device in triode (the cause of
+       M2 and M3). The earlier commit with the 4/8 pair gives no figure there either. The bench now
+       runs to 40 us and prints the 27.3 us.
      - wakeup bench, row wakeup_time at every corner. Open and listed.
    * - M8
      - The quiescent current at tt, 50 uA is 130.4 uA against the plan's budget of 120 uA (the

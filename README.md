@@ -112,6 +112,14 @@ same cells as the sign-off run named below the results table. The limits apply a
 at ss_cold and ff_cold the quiescent current is above 150 uA (its split by block was measured at tt
 only; design notes, "The loop, re-planned").
 
+The PGOOD divider is drawn on res_xhigh_po, as the specification names it. The kit's model of that
+resistor makes no body noise in ngspice's .noise (0.17 uV against 1.94 uV for an equal res_high_po
+segment over 1 to 10 kHz), so the divider's noise is not simulated; a hand estimate (the comparator's
+0.5 pF hold capacitor's kT/C, 91 uV rms, against 8 mV of trip spread) stands in, and the item is open
+(review:pgood_divider_xhigh_po_noise).
+
+The macro's other open items, each with its best figure, are in signoff/pending, which CI prints.
+
 signoff's row lines and the run's table say "on the schematic" for a bench that ran the drawn leaves from
 their extraction; the netlist column above reads the run's netlists and names those leaves.
 

@@ -363,20 +363,19 @@ looked at and neither taken:
 
 The headroom, psrr_10k and wakeup_time rows stay open (next note).
 
-## Wake-up at ss, -40 C, 5 mA: VOUT settles 2.4 mV inside the band
+## Wake-up at ss, -40 C, 5 mA: 27.3 us
 The second plan's review (design review, M7) found the wake-up at ss_cold, 5 mA too slow: VOUT leaves the
-2% band for the last time at 27.3 us after EN and ends at 1.1784 V (wakeup bench, schematic with the drawn
-leaves extracted; VOUT 1.119 V at 20 us, 1.152 V at 23 us, 1.169 V at 26 us), so the bench prints no
-settling time and the row fails. The commit before the W/L 6/12 pair gives no figure there either
-(same bench, vfinal 1.1764 V). The approach is the SC divider's soft start: during PRE VFB is held at
-VREF, and after RUN the divider lets VOUT's error into VFB with a time constant of about 2.7 us (see the
-note on the dip at ff, 125 C), so VOUT closes on its final level exponentially. Where that level lies
-21.6 mV below 1.200 V, as at ss_cold, 5 mA with the CS device in triode (the gain from the amplifier's
-output to PG is 0.6 there), the last 2.4 mV take about 10 us. The fix is the headroom's: with the CS
-stage saturated, the set point rises toward the 1.186 V of the small-signal operating point. The
-attempts on the headroom are recorded in "Headroom of the CS device at ss_cold, 5 mA" and "Supply
-rejection at 10 kHz: attempts" (attempt 2 met the headroom and broke the margin); wakeup_time was not
-run for them. The row stays open with 27.3 us.
+2% band for the last time at 28.3 us, 27.3 us after EN (wakeup bench, schematic with the drawn leaves
+extracted; VOUT 1.119 V at 20 us, 1.152 V at 23 us, 1.169 V at 26 us). The bench ran to 30 us and
+printed no figure; it now runs to 40 us and prints 27.3 us (next note but one). The commit before the
+W/L 6/12 pair gives no figure there either (same bench, 30 us). During PRE VFB is held at VREF, and after
+RUN the SC divider lets VOUT's error into VFB with a time constant of about 2.7 us (see the note on the
+dip at ff, 125 C); at ss_cold, 5 mA the main loop also crosses only near 25 kHz (stability bench), because
+the CS device is in triode (the gain from the amplifier's output to PG is 0.6), so VOUT closes on its
+final 1.188 V with a time constant of about 6 us. The fix is the headroom's. The attempts on the
+headroom are recorded in "Headroom of the CS device at ss_cold, 5 mA" and "Supply rejection at 10 kHz:
+attempts" (attempt 2 met the headroom and broke the margin); wakeup_time was not run for them. The row
+stays open with 27.3 us.
 
 ## Stability bench read 424 degrees for the copy's loop
 The copy's break is high-pass (its phase starts near +90 degrees). At ss_hot, 5 mA its gain peaks at
@@ -386,3 +385,20 @@ above +180 degrees at a crossover is now read as that angle less 360 degrees; a 
 degrees still reads as a negative margin. Re-run (`signoff sim` of the stability bench at ss_hot,
 schematic with the drawn leaves extracted, 2026-12-25): pm_tg_deg 64.3 at 5 mA, where a closed-loop
 kick of the review gave 64 degrees; the row's worst at ss_hot, 53.8 degrees at 50 uA, did not move.
+
+## Ripple, regulation and wake-up benches read VOUT before it had settled at ss, -40 C
+The whole sign-off run of 2026-12-25 (schematic with the drawn leaves extracted) missed clock_ripple
+with 6.64 mV at ss_cold, 5 mA, where the earlier run had 2.4 mV at most. The ripple bench took its
+five periods from 30 to 35 us, and at ss_cold, 5 mA VOUT is still rising there: a 60 us probe of the
+same deck gives period averages of 1.1667 V at 25 us, 1.1801 V at 30 us, 1.1850 V at 35 us, 1.1875 V at
+45 us and 1.1879 V at 55 us, with 1.4 to 1.9 mV peak to peak within a period from 35 us on. The main
+loop crosses at about 25 kHz there (stability bench, ss_cold, 5 mA), because the CS device is in triode
+(cs_headroom), so the last millivolts take a time constant of about 6 us. The circuit at the commit
+before the W/L 6/12 pair gives 7.66 mV on the old bench (ripple bench, ss_cold), so the pair did not
+cause it. The ripple bench now runs to 50 us, takes 45 to 50 us, and prints a figure only where the
+first and last periods' averages differ by less than 0.5 mV: 1.70 mV at ss_cold, drift 0.24 mV. The
+regulation bench read VOUT at 29 to 30 us for the same reason, 1.1784 V at ss_cold, 5 mA; it now runs
+to 50 us and prints only where VOUT moved less than 1 mV from 44 to 49 us: 1.1878 V, drift 0.33 mV, so
+the systematic error there is 12.2 mV, not the 21.6 mV of the second plan's review (M3). The wake-up
+bench now runs to 40 us, so that a VOUT that enters the band late is still judged: at ss_cold, 5 mA it
+prints 27.3 us, missed, where it had printed no figure (all `signoff sim` at ss_cold, 2026-12-25).
