@@ -20,32 +20,58 @@ Cload vout 0 100p
 set num_threads=1
 save v(vout) v(pgood) v(xdut.pg) v(xdut.xbuf.cso) v(xdut.xbuf.css) v(xdut.xbuf.fd)
 save @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+* VOUT is read over the last clock period of a run that has settled: it moved less than 2% of 1.2 V
+* within that period and less than 1 mV from its average five periods earlier. The run pauses at 30 us;
+* where VOUT has not settled by then (at ss, -40 C and 5 mA the main loop crosses near 25 kHz and VOUT
+* creeps up by 10 mV from 30 to 45 us) it goes on to 50 us and is judged there, and otherwise no figure
+stop when time > 30u
 tran 5n 50u
-meas tran vout_avg avg v(vout) from=49u to=50u
-meas tran pg_avg avg v(xdut.pg) from=49u to=50u
-meas tran cso_avg avg v(xdut.xbuf.cso) from=49u to=50u
-meas tran pgood_end find v(pgood) at=50u
-meas tran vout_max max v(vout) from=49u to=50u
-meas tran vout_min min v(vout) from=49u to=50u
-meas tran vout_early avg v(vout) from=44u to=45u
-let drift_mv = abs(vout_avg - vout_early)*1e3
-echo "drift_mv = $&drift_mv"
-let vout_pp_mv = (vout_max - vout_min)*1e3
+let tend = 30u
+let settled = 0
+let pass = 0
+while pass < 2
+  let ta = tend - 1u
+  let te0 = tend - 6u
+  let te1 = tend - 5u
+  let tpg = tend - 10n
+  meas tran vout_avg avg v(vout) from=$&ta to=$&tend
+  meas tran pg_avg avg v(xdut.pg) from=$&ta to=$&tend
+  meas tran cso_avg avg v(xdut.xbuf.cso) from=$&ta to=$&tend
+  meas tran pgood_end find v(pgood) at=$&tpg
+  meas tran vout_max max v(vout) from=$&ta to=$&tend
+  meas tran vout_min min v(vout) from=$&ta to=$&tend
+  meas tran vout_early avg v(vout) from=$&te0 to=$&te1
+  let vout_pp_mv = (vout_max - vout_min)*1e3
+  let drift_mv = abs(vout_avg - vout_early)*1e3
+  if pgood_end > vdd/2 & vout_pp_mv < 24 & drift_mv < 1
+    let settled = 1
+    let pass = 2
+  else
+    if pass = 0
+      delete all
+      resume
+      let tend = 50u
+    end
+    let pass = pass + 1
+  end
+end
+let tend_us = tend*1e6
+echo "tend_us = $&tend_us"
 echo "vout_pp_mv = $&vout_pp_mv"
-* headroom of the CS device and the follower: vds - vdsat over the last period
+echo "drift_mv = $&drift_mv"
+
+* headroom of the CS device and the follower: vds - vdsat over the same period
 let cs_vds_t = v(xdut.xbuf.cso) - v(xdut.xbuf.css)
 let fol_vsd_t = v(xdut.pg) - v(xdut.xbuf.fd)
-meas tran cs_vds avg cs_vds_t from=49u to=50u
-meas tran cs_vdsat avg @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat] from=49u to=50u
-meas tran fol_vsd avg fol_vsd_t from=49u to=50u
-meas tran fol_vdsat avg @m.xdut.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=49u to=50u
+meas tran cs_vds avg cs_vds_t from=$&ta to=$&tend
+meas tran cs_vdsat avg @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat] from=$&ta to=$&tend
+meas tran fol_vsd avg fol_vsd_t from=$&ta to=$&tend
+meas tran fol_vdsat avg @m.xdut.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=$&ta to=$&tend
 let cs_headroom_mv = 1e3*(cs_vds - abs(cs_vdsat))
 let follower_headroom_mv = 1e3*(fol_vsd - abs(fol_vdsat))
 
-* a VOUT still moving by 2% of 1.2 V over the last period, or by 1 mV from its average five periods
-* earlier, has not settled: no figure. At ss, -40 C and 5 mA the main loop crosses near 25 kHz and VOUT
-* creeps up by 10 mV from 30 to 45 us, so the run lasts 50 us
-if pgood_end > vdd/2 & vout_pp_mv < 24 & drift_mv < 1
+if settled > 0
   echo "vout = $&vout_avg"
   echo "pg_v = $&pg_avg"
   echo "cso_v = $&cso_avg"

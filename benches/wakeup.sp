@@ -19,8 +19,22 @@ Cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(en) v(pgood) v(xdut.loop_en) i(vin)
+* The run pauses at 30 us. Where VOUT is not yet within 2% of 1.200 V for the last 3 clocks with
+* PGOOD high (at ss, -40 C and 5 mA the main loop crosses near 25 kHz and VOUT enters the band near
+* 28 us), it goes on to 40 us, so that a late wake-up is judged and not left without a figure
+stop when time > 30u
 tran 5n 40u
-let tend = 40u
+let tend = 30u
+let early_out = abs(v(vout) - 1.2) gt 0.024
+let early_tout = vecmax(time*early_out)
+let early_pg = v(pgood)[length(time) - 1]
+if early_tout > tend - 3u | early_pg < vdd/2
+  delete all
+  resume
+  let tend = 40u
+end
+let tend_us = tend*1e6
+echo "tend_us = $&tend_us"
 let half = vdd/2
 let vo = v(vout)
 let ivin = -i(vin)
@@ -58,7 +72,8 @@ if tloop < tend
 end
 
 * final value: the last whole clock period
-meas tran vfinal avg v(vout) from=39u to=40u
+let tf0 = tend - 1u
+meas tran vfinal avg v(vout) from=$&tf0 to=$&tend
 * within 2% of 1.200 V, as the row states
 let outside = abs(vo - 1.2) gt 0.024
 let tout = vecmax(time*outside)

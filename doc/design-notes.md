@@ -397,8 +397,12 @@ loop crosses at about 25 kHz there (stability bench, ss_cold, 5 mA), because the
 before the W/L 6/12 pair gives 7.66 mV on the old bench (ripple bench, ss_cold), so the pair did not
 cause it. The ripple bench now runs to 50 us, takes 45 to 50 us, and prints a figure only where the
 first and last periods' averages differ by less than 0.5 mV: 1.70 mV at ss_cold, drift 0.24 mV. The
-regulation bench read VOUT at 29 to 30 us for the same reason, 1.1784 V at ss_cold, 5 mA; it now runs
-to 50 us and prints only where VOUT moved less than 1 mV from 44 to 49 us: 1.1878 V, drift 0.33 mV, so
-the systematic error there is 12.2 mV, not the 21.6 mV of the second plan's review (M3). The wake-up
-bench now runs to 40 us, so that a VOUT that enters the band late is still judged: at ss_cold, 5 mA it
-prints 27.3 us, missed, where it had printed no figure (all `signoff sim` at ss_cold, 2026-12-25).
+regulation bench read VOUT at 29 to 30 us for the same reason, 1.1784 V at ss_cold, 5 mA. It now pauses
+at 30 us and reads VOUT there only if it moved less than 1 mV from its average five periods earlier;
+otherwise the run goes on to 50 us and is judged the same way there: 1.1878 V at ss_cold, 5 mA, drift
+0.33 mV, so the systematic error there is 12.2 mV, not the 21.6 mV of the second plan's review (M3); at
+tt both loads settle by 30 us. The wake-up bench pauses at 30 us too and goes on to 40 us where VOUT is
+not yet within 2% for its last 3 clocks, so that a late wake-up is judged: at ss_cold, 5 mA it prints
+27.3 us, missed, where it had printed no figure (all `signoff sim` at ss_cold and tt, 2026-12-25). A
+whole run with every bench at its longer length took 38.6 min in CI, over its 30 minute budget; the
+pause keeps the longer runs to the cases that need them.
