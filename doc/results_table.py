@@ -42,7 +42,9 @@ def read_report(run):
         rows = {item["name"]: (item["status"], item.get("pending"), item["text"])
                 for item in spec["items"]}
         for note in spec["notes"]:
-            match = re.match(r"stretch row (\S+), (met|missed|not measured)(?:: (.*))?$", note)
+            # "missed: ...", or with the netlist named: "missed on the schematic: ..."
+            match = re.match(r"stretch row (\S+), (met|missed|not measured)(?: on the \w+| after \w+)?(?:: (.*))?$",
+                             note)
             if match:
                 rows[match.group(1)] = ("stretch " + match.group(2), None, match.group(3) or "")
         goals = {}

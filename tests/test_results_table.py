@@ -79,6 +79,18 @@ class ResultsTable(unittest.TestCase):
         self.assertEqual(self.line("pgood_drop"),
                          "| pgood_drop | at most 5 |  | us | no figure at ff_cold, ss_hot | - | pending |")
 
+    def test_stretch_note_that_names_its_netlist(self):
+        table = self.path("spec", "table.md")
+        with open(table) as f:
+            text = f.read()
+        self.write(text.replace("| at most 1 |  | us |  |  |  | not measured (stretch) |",
+                                "| at most 1 | 1.5 | us | ss_hot | 1.2 | 1.5 | missed on the schematic (stretch) |"),
+                   "spec", "table.md")
+        self.edit_report(lambda r: r["checks"]["spec"]["notes"].__setitem__(
+            0, "stretch row pgood_drop_fast, missed on the schematic: 1.5 us (at most 1) at ss_hot"))
+        self.assertEqual(self.line("pgood_drop_fast"),
+                         "| pgood_drop_fast | at most 1 | 1.5 | us | ss_hot | schematic | missed (stretch row) |")
+
     def assertFails(self):
         with self.assertRaises(SystemExit) as stop:
             results_table.table(self.run, self.root)
