@@ -3,15 +3,17 @@
 * common-source stage
 * resistor load: low gain, wide band, output swings up to VIN
 XM1 CSO IN CSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.007 nrs=0.007 $ wide: gate near the mirror level
-XM2 CSS LOOP_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.014 nrs=0.014 $ cut while loop_en low
+XM2 CSS LOOP_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16 nrd=0.0035 nrs=0.0035 $ cut while loop_en low; 40 um: about 5 mV at ss, -40 C, 5 mA, where 10 um dropped 27 mV of the CS device's headroom
 XR1 VIN CSO VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm: the CS stage takes about 80 uA at typical, 50 uA load
 
 * source follower
-* W/L 1200 keeps PG down to 0.65 V at 40 uA, ss, -40 C, with the CS stage at its floor; body tied to its source.
+* W/L 1200 keeps PG down to 0.65 V at its bias, ss, -40 C, with the CS stage at its floor; body tied to its source.
 * L = 0.5, not 0.35: at ff, 125 C the shorter device leaks 30 uA with its gate 0.1 V above PG.
 XM4 FD CSO PG PG sky130_fd_pr__pfet_01v8_lvt L=0.5 W=600 nf=60 ad=89.9 as=89.9 pd=641.58 ps=641.58 nrd=0.00023 nrs=0.00023
-XM5 PG VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=160 nf=40 ad=24.36 as=24.36 pd=180.18 ps=180.18 nrd=0.00088 nrs=0.00088 $ 40 units pull-up
-XM6 FD VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=160 nf=80 ad=23.78 as=23.78 pd=187.78 ps=187.78 nrd=0.00088 nrs=0.00088 $ 80 units: PG falls no faster than its pull-up lifts it
+* bias 20 units, half the first cut's: the follower's VSG is smaller, so CSO sits higher under the same PG and
+* the CS device is less deep in triode at ss, -40 C, 5 mA; the quiescent current falls by about 20 uA.
+XM5 PG VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=80 nf=20 ad=12.76 as=12.76 pd=94.38 ps=94.38 nrd=0.00176 nrs=0.00176 $ 20 units pull-up
+XM6 FD VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=80 nf=40 ad=12.18 as=12.18 pd=96.18 ps=96.18 nrd=0.00176 nrs=0.00176 $ 40 units: PG falls no faster than its pull-up lifts it
 
 * load tracking
 * A 1:60 copy of the pass device feeds CSO. Above about 0.5 mA its gm, times the follower's gain, outweighs

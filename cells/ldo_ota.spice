@@ -1,7 +1,7 @@
 * ldo_ota: error amplifier with the loop's indirect compensation
 .subckt ldo_ota VIN VSS INP INN OUT VOUT VBN VBP PRE
 * tail
-* 4 uA: the 50 pF output node slews at 0.08 V/us; the preset (below) leaves OUT near its RUN level, so wake-up needs no long slew
+* 4 uA: the 60 pF output node slews at 0.07 V/us; the preset (below) leaves OUT near its RUN level, so wake-up needs no long slew
 XMT TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * input pair
@@ -25,14 +25,14 @@ XM4a OUT MIR X4 VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2 ad=4.64 as=4.64 pd=33.
 XM4b X4 MIR VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * compensation
-* Cc 4 pF and the 50 pF at OUT set the compensation loop's gain; see the pole table in the design notes
+* Cc 4 pF and the 60 pF at OUT set the compensation loop's gain; see the pole table in the design notes
 XCC VOUT X3 sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
-XCO VSS OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=300 nf=15 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0
+XCO VSS OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=360 nf=18 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0
 
 * preset
 * While PRE is high, 20 uA from XM10 flows into a diode-connected copy of the CS device (XM12, twice its
 * width), so OUT waits where the CS stage would run 10 uA with the pass device still off (PG within about
-* 0.1 V of VIN at every corner), instead of at a rail, and RUN starts without a long slew of the 50 pF
+* 0.1 V of VIN at every corner), instead of at a rail, and RUN starts without a long slew of the 60 pF
 * node. The switch XM9 lies in the diode's source, at VSS: in its drain it could not pass 0.7 V at ss,
 * -40 C from a 1.62 V gate, and OUT ran on to 0.94 V (see the design notes).
 XM10 PSRC VBP VIN VIN sky130_fd_pr__pfet_01v8 L=2 W=80 nf=20 ad=12.18 as=12.18 pd=90.9 ps=90.9 nrd=0.00175 nrs=0.00175 $ 20 units

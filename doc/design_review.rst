@@ -273,22 +273,26 @@ transient start-up from a forced state. Its findings:
        -40 C, low resistors) VOUT is 1.163 V at 5 mA; at the locked ss_cold corner the regulator drops
        out between 6 and 7 mA.
      - high (at crossings of the ranges that the five corners do not visit)
-     - Not fixed; both crossings were recorded before (design notes, "Crossings of the ranges") and
-       stand among the open items.
-     - stability and regulation benches at X1 and X4 (scratch configuration outside CI). Listed.
+     - Both crossings were recorded before (design notes, "Crossings of the ranges"). X4 is met since
+       the wake-up change of the design notes' "Wake-up at ss, -40 C, 5 mA: 27.3 us, then 19.1 us":
+       VOUT 1.1916 V at 5 mA. X1 is not fixed (40.45 degrees at 200 uA) and stands among the open items.
+     - stability and regulation benches at X1 and X4 (scratch configuration outside CI). X1 listed.
    * - M7
      - At ss_cold, 5 mA the wake-up takes 27.3 us, and the bench printed no settling time: VOUT entered
        the 2% band at 28.3 us, too close to the end of its 30 us run.
      - high
-     - Not fixed; the main loop crosses near 25 kHz there with the CS device in triode (the cause of
-       M2 and M3). The earlier commit with the 4/8 pair gives no figure there either. The bench now
-       runs to 40 us and prints the 27.3 us.
-     - wakeup bench, row wakeup_time at every corner. Open and listed.
+     - The main loop crosses near 25 kHz there with the CS device in triode (the cause of M2 and M3).
+       The bench now runs to 40 us and printed the 27.3 us. Fixed after seven attempts (design notes,
+       "Wake-up at ss, -40 C, 5 mA: 27.3 us, then 19.1 us"): the follower's bias halved, the CS
+       switch 40 um wide and the amplifier's output capacitor 60 pF give 19.06 us at ss_cold, 5 mA,
+       with the margin at ss_cold, 200 uA at 49.56 degrees (wakeup and stability benches).
+     - wakeup bench, row wakeup_time at every corner (results table).
    * - M8
      - The quiescent current at tt, 50 uA is 130.4 uA against the plan's budget of 120 uA (the
        specification's 150 uA row is met).
      - low (a budget of the plan, not a row)
-     - Not changed. M1 to M3 ask for more current in the same blocks.
+     - Not changed for this finding. The wake-up change (design notes, "Wake-up at ss, -40 C, 5 mA:
+       27.3 us, then 19.1 us") halved the follower's bias, and the figure is 107.0 uA since.
      - iq bench, row iq. Met.
 
 Cases that held in this review: the phase margin at the twenty load and corner points (49.6 to 86.7

@@ -18,7 +18,7 @@ set sz(XMT)  {16 2 4}
 set sz(XM1)  {6 12 1}     ;# XM1 and XM2: each drawn as two halves of W/2, D A B B A D
 set sz(XM3a) {16 2 2}     ;# XM3a and XM4a: each drawn as two halves of W/2
 set sz(XM3b) {16 2 2}     ;# XM3b and XM4b: the same
-set sz(XCO)  {300 20 15}  ;# drawn in co_rows rows
+set sz(XCO)  {360 20 18}  ;# drawn in co_rows rows
 set sz(XM10) {80 2 20}
 set sz(XM11) {2 0.5 1}
 set sz(XM12) {40 0.5 4}

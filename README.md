@@ -105,16 +105,16 @@ the drawn leaves extracted, no mismatch):
 
 | corner | quiescent current at 50 uA, uA (150 at tt) | power-down current, uA (5 at ff_hot, stretch) |
 |---|---|---|
-| tt | 130.4 | 0.014 |
-| ss_cold | 157.7 | 0.004 |
-| ss_hot | 96.5 | 0.77 |
-| ff_cold | 168.9 | 0.009 |
-| ff_hot | 68.3 | 51.1 |
+| tt | 107.0 | 0.014 |
+| ss_cold | 140.1 | 0.004 |
+| ss_hot | 71.9 | 0.77 |
+| ff_cold | 145.2 | 0.009 |
+| ff_hot | 43.6 | 51.1 |
 
 Run with `signoff sim signoff/ldo.toml iq --corner C` and `... powerdown --corner C` on 2026-12-25, on the
 same cells as the sign-off run named below the results table. The limits apply at tt and ff_hot alone;
-at ss_cold and ff_cold the quiescent current is above 150 uA (its split by block was measured at tt
-only; design notes, "The loop, re-planned").
+the quiescent current is below 150 uA at every corner (its split by block was measured at tt only, on the
+circuit before the follower's bias was halved; design notes, "The loop, re-planned").
 
 The PGOOD divider is drawn on res_xhigh_po, as the specification names it. The kit's model of that
 resistor makes no body noise in ngspice's .noise (0.17 uV against 1.94 uV for an equal res_high_po

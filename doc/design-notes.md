@@ -167,8 +167,10 @@ inside the blocks and keeps the block list and the forward path:
   compensation loop no longer closes (its peak gain is -6 dB at tt): the main loop is then a dominant
   pole at the amplifier's output with VOUT's pole at 8 MHz.
 
-The amplifier's output capacitor is now 50 pF. Figures below are from a closed-loop operating point and
-the stability bench (schematic, `signoff sim` and the same cells in a probe deck, 2026-12-25).
+The amplifier's output capacitor is now 50 pF (60 pF since "Wake-up at ss, -40 C, 5 mA: 27.3 us, then
+19.1 us", which also halves the follower's bias; the table is that of the 50 pF circuit). Figures below
+are from a closed-loop operating point and the stability bench (schematic, `signoff sim` and the same
+cells in a probe deck, 2026-12-25).
 
 | node or branch | R | C | 50 uA, tt | 5 mA, tt | 5 mA, ss_cold | 5 mA, ff_hot |
 |---|---|---|---|---|---|---|
@@ -283,6 +285,13 @@ Two blocks miss rows only at the crossings, and neither is mended yet; both stan
   21.2 dB, its crossover from 1.34 to 1.82 MHz. About 6 dB less gain in that loop at high VIN is needed,
   and the 50 uA margin of about 50 degrees at X1 and X2 leaves little room to take it from Cc or C_o.
 
+Re-run at X1 and X4 on the circuit of "Wake-up at ss, -40 C, 5 mA: 27.3 us, then 19.1 us" (follower bias
+halved, CS switch 40 um, C_o 60 pF; same scratch configuration, `signoff sim` of the regulation,
+stability and wakeup benches, schematic with the drawn leaves extracted, 2026-12-25): at X4 VOUT is
+1.1971 / 1.1916 V at 50 uA / 5 mA, now within 1.164 to 1.236, with the CS device still in triode
+(cs_headroom -112.7 mV, follower 587 mV); the worst margin is 52.8 degrees and now has a figure at 5 mA;
+the wake-up at 5 mA takes 18.86 us. At X1 the margin at 200 uA is 40.45 degrees, still missed.
+
 ## Wake-up at ff, 125 C and 50 uA: one dip, not monotonic
 Before loop_en the pass device's leakage (51 uA against the 50 uA load) holds VOUT at 0.336 V. During PRE
 the SC network ties VFB to VREF, so its divider holds the charge of VOUT = 0.336 V against VFB = 0.6 V;
@@ -361,9 +370,9 @@ looked at and neither taken:
   copy off there, where the compensation loop relies on it to stay below 0 dB at 5 mA. A drain that follows
   VOUT needs a level shift or a second loop: a change of the block's topology, to be reviewed first.
 
-The headroom, psrr_10k and wakeup_time rows stay open (next note).
+The headroom and psrr_10k rows stay open; the wake-up row is met since (next note).
 
-## Wake-up at ss, -40 C, 5 mA: 27.3 us
+## Wake-up at ss, -40 C, 5 mA: 27.3 us, then 19.1 us
 The second plan's review (design review, M7) found the wake-up at ss_cold, 5 mA too slow: VOUT leaves the
 2% band for the last time at 28.3 us, 27.3 us after EN (wakeup bench, schematic with the drawn leaves
 extracted; VOUT 1.119 V at 20 us, 1.152 V at 23 us, 1.169 V at 26 us). The bench ran to 30 us and
@@ -372,10 +381,38 @@ W/L 6/12 pair gives no figure there either (same bench, 30 us). During PRE VFB i
 RUN the SC divider lets VOUT's error into VFB with a time constant of about 2.7 us (see the note on the
 dip at ff, 125 C); at ss_cold, 5 mA the main loop also crosses only near 25 kHz (stability bench), because
 the CS device is in triode (the gain from the amplifier's output to PG is 0.6), so VOUT closes on its
-final 1.188 V with a time constant of about 6 us. The fix is the headroom's. The attempts on the
-headroom are recorded in "Headroom of the CS device at ss_cold, 5 mA" and "Supply rejection at 10 kHz:
-attempts" (attempt 2 met the headroom and broke the margin); wakeup_time was not run for them. The row
-stays open with 27.3 us.
+final 1.188 V with a time constant of about 6 us. The fix is the headroom's.
+
+Seven attempts followed, each a change to ldo_buf or to the amplifier's output capacitor C_o, judged by
+the wakeup bench at ss_cold (5 mA is the worst load) and the stability bench at ss_cold, whose 200 uA
+margin is the first to fall when the gain A from the amplifier's output to PG rises (`signoff sim`,
+schematic with the drawn leaves extracted unless marked, 2026-12-25, in scratch copies of the project):
+
+| attempt | change | wake-up at ss_cold, 5 mA, us (20) | margin at ss_cold, 200 uA, deg (45) | kept |
+|---|---|---|---|---|
+| 1 | CS device 20 to 40 um, its switch 10 to 40 um | 17.2 | 38.9 | no: margin |
+| 2 | attempt 2 of the supply-rejection note (CS 80 um, preset 5 uA, follower bias halved, copy 1:120, switch 40 um), schematic only | 15.4 | 15.8 | no: margin |
+| 3 | follower bias halved (pull-up 40 to 20 units, sink 80 to 40 units) | 20.28 | 46.75 | no: wake-up |
+| 4 | attempt 3, switch 10 to 40 um | 18.09 | 43.8 | no: margin |
+| 5 | attempt 4, CS device 20 to 28 um | 17.06 | 39.1 | no: margin |
+| 6 | attempt 3, switch 10 to 20 um | 18.72 | 44.80 | no: margin |
+| 7 | attempt 4, C_o 50 to 60 pF (XCO 300 to 360 um wide) | 19.16 | 50.15 | yes |
+
+Halving the follower's bias lowers its VSG, so CSO sits higher under the same PG: at ss_cold, 5 mA the CS
+device's vds rises and it is less deep in triode (cs_headroom -182 to -103 mV in attempt 3), so A and the
+main loop's crossover there rise, and VOUT closes on its final value sooner. The wider switch drops 5 mV
+instead of 27 mV at ss_cold, 5 mA, and gives the CS device that much more. Each change that raised A at
+ss_cold raised it at 200 uA too, where the compensation loop's gain k = (Cc / C_o) A sets the margin;
+C_o of 60 pF takes k back by 1.6 dB. Attempt 7 at the other corners: wake-up 16.6 us (tt), 16.4 (ff_hot),
+16.6 (ss_hot), 17.0 (ff_cold); worst margin 52.1 (tt), 56.7 (ff_hot), 51.8 (ss_hot), 54.4 (ff_cold). It
+costs on a row that stays open: load_step_dv at tt goes from 603 to 658 mV, as the amplifier's output
+slews into 60 pF. On others that stay open it gives cs_headroom -74.7 mV (from -182), psrr_10k +0.3 dB at
+ss_cold (from -9.9) and 24.0 dB at tt; it also gives VOUT 1.1927 V at ss_cold, 5 mA and iq 107.1 uA at tt
+(from 130.4; same runs). In the design the follower's junction areas and the switch's contact resistance
+were then brought to their new widths (the probe kept the old ones): wake-up at ss_cold 19.06 us, margin
+at ss_cold 49.56 degrees (same benches, 2026-12-25). The highest VOUT at wake-up over the ten mismatch
+seeds at ff_hot, 50 uA rose from 1.2254 to 1.2464 V against 1.26 (wakeup bench, ten samples, same day).
+The whole sign-off run's figures are in the results table.
 
 ## Stability bench read 424 degrees for the copy's loop
 The copy's break is high-pass (its phase starts near +90 degrees). At ss_hot, 5 mA its gain peaks at
