@@ -306,6 +306,13 @@ sets the wake-up time at every corner. Not changed: a VFB that starts at VOUT / 
 through BIAS and PRE) would remove the dip and shorten the wake-up, but it starts the loop from its whole
 error, and the overshoot over mismatch seeds at ff would have to be shown again; it is listed.
 
+Re-run on the circuit of "Wake-up at ss, -40 C, 5 mA: 27.3 us, then 19.1 us" (the wakeup bench's deck at
+ff_hot, 50 uA as `signoff sim` wrote it, run by hand with VOUT written out, schematic with the drawn
+leaves extracted, 2026-12-25): loop_en at 6.5 us with VOUT at 0.341 V, a first peak of 1.234 V at 7.6 us,
+a dip to 1.004 V at 13.0 us, then a monotonic rise, within 2% for good from 17.7 us after EN. The peak is
+higher and the dip later than on the circuit above (0.998 V at 7.7 us, 0.898 V at 10.5 us); which of the
+three changes moved them was not probed. Still listed.
+
 ## Supply rejection at 10 kHz: attempts
 The psrr_10k row asks for 35 dB at 10 kHz and 5 mA, and the present loop gives 22.2 to 26.5 dB at four
 corners and -9.9 dB at ss_cold (psrr bench, schematic with the drawn leaves extracted). At ss_cold the CS
