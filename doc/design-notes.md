@@ -220,6 +220,33 @@ None of the three is in the design. The load-step rows stay open with the figure
 a path from VOUT to the pass gate that is fast at 0.1 us and strong at heavy load without undoing the
 copy's gain reduction is the next work.
 
+## Load steps, the light step among them: four attempts on the amplifier's slew
+On the circuit of "Wake-up at ss, -40 C, 5 mA: 27.3 us, then 19.1 us" the whole sign-off run (CI on
+3e98c20) gives, at tt, 651 mV and 4.89 us for the 0.5 to 5 mA step and 1154 mV and 5.61 us for the
+50 uA to 5 mA step, against 300 mV and 3 us. At 50 uA the pass device is in weak inversion and the
+amplifier's output must move further for the same step, so the light step is the worse of the two. The
+four attempts below widen the amplifier's tail (its output slews at I_tail / C_o) and, in one, lower
+C_o, to see how much of the dip is slew. Each was run with the load_step bench at tt and the stability
+bench at ss_cold and ff_hot, whose worst margins were 49.56 degrees (200 uA) and 56.7 degrees (50 uA)
+(`signoff sim`, schematic with the drawn leaves extracted, 2026-12-25, in scratch copies of the project):
+
+| attempt | change | step, mV / us (300 / 3) | light step, mV / us (300 / 3) | margin ss_cold / ff_hot, deg (45) |
+|---|---|---|---|---|
+| 1 | tail 4 to 8 uA (XMT 16 to 32 um) | 577 / 4.08 | 1068 / 5.22 | 53.3 / 48.3 |
+| 2 | tail 4 to 12 uA | 575 / 4.15 | 817 / 5.08 | 53.5 / 43.7, missed |
+| 3 | tail 4 to 16 uA, C_o 60 to 40 pF (slew six times) | 495 / 2.37 | 593 / 3.89 | 42.4 / 37.6, both missed |
+| 4 | tail 4 to 24 uA | 572 / 4.15 | 662 / 5.78 | 53.6 / 39.2, missed |
+
+Six times the slew takes the light step's dip from 1154 to 593 mV and the 0.5 to 5 mA step's from 651 to
+495 mV, and beyond three times the tail the 0.5 mA step does not move (attempts 2 and 4). What is left
+is the loop's own speed: with f_u of 0.1 to 0.3 MHz it answers in microseconds, while the 4.5 mA/us edge
+on 100 pF takes VOUT down by 0.3 V in about 115 ns if the pass current does not follow (the note
+before). A wider tail also raises the pair's gm, so the main loop's crossover rises and the margin at
+ff_hot, 50 uA falls, to 48.3 degrees already at 8 uA. None is kept: attempt 1, the only one that keeps
+the margin, leaves both steps twice the limit and takes 8 degrees of the margin at ff_hot. No sizing of
+the slew meets these rows; they need the fast path from VOUT to the pass gate of the note before, a
+change of topology to be reviewed before it is sized. The four load-step rows stay open.
+
 ## Headroom of the CS device at ss_cold, 5 mA
 With the copy, the CS device at ss, -40 C, 1.62 V, 5 mA carries the 150 uA of its resistor and the copy's
 215 uA, and sits at vds 0.07 V against vdsat 0.25 V (regulation bench prints both as cs_headroom_mv).
