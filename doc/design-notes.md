@@ -238,9 +238,9 @@ bench at ss_cold and ff_hot, whose worst margins were 49.56 degrees (200 uA) and
 | 4 | tail 4 to 24 uA | 572 / 4.15 | 662 / 5.78 | 53.6 / 39.2, missed |
 
 Six times the slew takes the light step's dip from 1154 to 593 mV and the 0.5 to 5 mA step's from 651 to
-495 mV, while beyond twice the tail alone the 0.5 to 5 mA step hardly moves (577, 575, 572 mV). What is left
-is the loop's own speed: with f_u of 0.1 to 0.3 MHz it answers in microseconds, while the 4.5 mA/us edge
-on 100 pF takes VOUT down by 0.3 V in about 115 ns if the pass current does not follow (the note
+495 mV, while beyond twice the tail alone the 0.5 to 5 mA step hardly moves (577, 575, 572 mV). What is
+left is the loop's own speed: with f_u of 0.1 to 0.3 MHz it answers in microseconds, while the 4.5 mA/us
+edge on 100 pF takes VOUT down by 0.3 V in about 115 ns if the pass current does not follow (the note
 before). A wider tail also raises the pair's gm, so the main loop's crossover rises and the margin at
 ff_hot, 50 uA falls, to 48.3 degrees already at 8 uA. None is kept: attempt 1, the only one that keeps
 the margin, leaves both steps twice the limit and takes 8 degrees of the margin at ff_hot. No sizing of
