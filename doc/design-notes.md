@@ -241,11 +241,12 @@ Six times the slew takes the light step's dip from 1154 to 593 mV and the 0.5 to
 495 mV, while beyond twice the tail alone the 0.5 to 5 mA step hardly moves (577, 575, 572 mV). What is
 left is the loop's own speed: with f_u of 0.1 to 0.3 MHz it answers in microseconds, while the 4.5 mA/us
 edge on 100 pF takes VOUT down by 0.3 V in about 115 ns if the pass current does not follow (the note
-before). A wider tail also raises the pair's gm, so the main loop's crossover rises and the margin at
-ff_hot, 50 uA falls, to 48.3 degrees already at 8 uA. None is kept: attempt 1, the only one that keeps
-the margin, leaves both steps twice the limit and takes 8 degrees of the margin at ff_hot. No sizing of
-the slew meets these rows; they need the fast path from VOUT to the pass gate of the note before, a
-change of topology to be reviewed before it is sized. The four load-step rows stay open.
+before). The margin at ff_hot, 50 uA falls as the tail widens, to 48.3 degrees already at 8 uA; a wider
+tail raises the pair's gm and with it the main loop's crossover (not probed separately). None is kept:
+attempt 1, the only one that keeps the margin, leaves the steps at 577 and 1068 mV and takes 8 degrees of
+the margin at ff_hot. No sizing of the slew meets these rows; they need the fast path from VOUT to the
+pass gate of the note before, a change of topology to be reviewed before it is sized. The four load-step
+rows stay open.
 
 ## Headroom of the CS device at ss_cold, 5 mA
 With the copy, the CS device at ss, -40 C, 1.62 V, 5 mA carries the 150 uA of its resistor and the copy's
