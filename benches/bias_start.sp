@@ -27,6 +27,12 @@ Vmpb dpb 0 0.6
 set num_threads=1
 save v(ena) v(vinb) i(Vmna) i(Vmpa) i(Vmnb) i(Vmpb)
 tran 10n 120u 0 20n
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+let t_last = time[length(time) - 1]
+if t_last < 120u - 1n
+  echo "run ended at $&t_last s, before 120u: no figures"
+  quit
+end
 let vdd = v(vinb)[length(v(vinb)) - 1]
 let ina = -i(Vmna)
 let ipa = i(Vmpa)

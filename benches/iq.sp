@@ -21,6 +21,12 @@ Cload vload 0 100p
 set num_threads=1
 save v(pgood) i(vin) i(vsense)
 tran 5n 30u
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+let t_last = time[length(time) - 1]
+if t_last < 30u - 1n
+  echo "run ended at $&t_last s, before 30u: no figures"
+  quit
+end
 let half = vdd/2
 let window = (time ge 25u)*(time le 30u)
 let pg_min = vecmin(v(pgood) + 10*(1 - window))

@@ -25,6 +25,12 @@ Cload vout 0 100p
 set num_threads=1
 save v(vout) v(pgood)
 tran 5n 42u
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+let t_last = time[length(time) - 1]
+if t_last < 42u - 1n
+  echo "run ended at $&t_last s, before 42u: no figures"
+  quit
+end
 let half = vdd/2
 let vo = v(vout)
 

@@ -22,6 +22,12 @@ Cload vout 0 100p
 set num_threads=1
 save v(vout) v(pgood) v(xdut.xota.x3)
 tran 5n 65u
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+let t_last = time[length(time) - 1]
+if t_last < 65u - 1n
+  echo "run ended at $&t_last s, before 65u: no figures"
+  quit
+end
 
 * reference levels: the last microsecond before each edge
 meas tran v_lo avg v(vout) from=24u to=25u

@@ -22,6 +22,12 @@ set num_threads=1
 save v(vout) v(vin) v(en) v(pgood)
 * steps of 50 ns at most: on the ramp the step decides how the latches power up
 tran 5n 84u 0 50n
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+let t_last = time[length(time) - 1]
+if t_last < 84u - 1n
+  echo "run ended at $&t_last s, before 84u: no figures"
+  quit
+end
 let tend = 84u
 let half = vdd/2
 let vo = v(vout)

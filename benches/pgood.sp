@@ -32,6 +32,12 @@ Cw_vref vref 0 50f
 set num_threads=1
 save v(vout) v(cmp) v(pgood) v(clk) v(xdut.tap)
 tran 2n 92u 0 20n
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+let t_last = time[length(time) - 1]
+if t_last < 92u - 1n
+  echo "run ended at $&t_last s, before 92u: no figures"
+  quit
+end
 let half = vdd/2
 
 * divider tap over the clock period before the slow fall, VOUT at 1.2 V: 25/46 of it, 0.652 V, on a

@@ -21,6 +21,12 @@ Cload vout 0 100p
 set num_threads=1
 save v(vout) i(vin)
 tran 5n 20u
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+let t_last = time[length(time) - 1]
+if t_last < 20u - 1n
+  echo "run ended at $&t_last s, before 20u: no figures"
+  quit
+end
 
 * five clock periods, 15 to 20 us
 meas tran ivin_avg avg i(vin) from=15u to=20u

@@ -31,6 +31,12 @@ let tend = 30u
 let settled = 0
 let pass = 0
 while pass < 2
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+  let t_last = time[length(time) - 1]
+  if t_last < tend - 1n
+    echo "run ended at $&t_last s, before $&tend s: no figures"
+    quit
+  end
   let ta = tend - 1u
   let te0 = tend - 6u
   let te1 = tend - 5u

@@ -20,6 +20,12 @@ Cload vout 0 100p
 set num_threads=1
 save v(vout) v(pgood)
 tran 5n 50u
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+let t_last = time[length(time) - 1]
+if t_last < 50u - 1n
+  echo "run ended at $&t_last s, before 50u: no figures"
+  quit
+end
 let half = vdd/2
 
 * five clock periods, 45 to 50 us, with PGOOD high throughout. At ss, -40 C and 5 mA VOUT still

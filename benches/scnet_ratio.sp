@@ -38,6 +38,12 @@ Xdut vin 0 vout vfb vref pre ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ldo_scnet
 set num_threads=1
 save v(vfb) v(vout)
 tran 2n 22u
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+let t_last = time[length(time) - 1]
+if t_last < 22u - 1n
+  echo "run ended at $&t_last s, before 22u: no figures"
+  quit
+end
 * in the last phase 1, with VFB isolated from the top plates
 meas tran vfb_end find v(vfb) at=21.3u
 meas tran vout_end find v(vout) at=21.3u

@@ -33,6 +33,12 @@ if early_tout > tend - 3u | early_pg < vdd/2
   resume
   let tend = 40u
 end
+* no figures from a run that stopped early: ngspice's measures read a window past its end as 0
+let t_last = time[length(time) - 1]
+if t_last < tend - 1n
+  echo "run ended at $&t_last s, before $&tend s: no figures"
+  quit
+end
 let tend_us = tend*1e6
 echo "tend_us = $&tend_us"
 let half = vdd/2

@@ -147,6 +147,16 @@ value. Re-run with `signoff sim` at tt (and psrr at ss_cold), the load-step, reg
 stability figures did not change; the wake-up time at tt, 5 mA moved from 15.3 to 16.0 us with the band
 now around 1.200 V.
 
+A later reading of the benches found that ngspice's `meas ... avg` over a window past the last point of
+the run returns 0 without an error. A transient that the solver gave up on part way would then have
+passed: the iq deck at tt, cut to 20 us by hand, prints iq_ua = -0, and the ripple deck cut to 40 us
+prints vpp_mv = -9999.47 with a drift of 0, both read as met (decks that `signoff sim` wrote, run by
+hand, 2026-12-25). Every transient bench now checks that its run reached its end time (for the
+regulation and wake-up benches, the end chosen after the pause) and otherwise prints that it ended
+early and no figure, so the rows fail as not measured; the same cut-short decks now print "run ended
+... no figures". Re-run of every transient bench at tt and of the SC network's ratio bench: the figures
+did not change.
+
 ## The loop, re-planned
 The first cut's compensation loop (Cc from VOUT through a 1 uA common-gate buffer into the mirror node,
 100 pF at the amplifier's output) crossed at f_i = k gm_p / (2 pi C_L) with k = (Cc / C_o) A fixed, and
