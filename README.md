@@ -95,7 +95,7 @@ named under it; do not edit it by hand.
 | wakeup_crowbar | at most 0.5 | 0.15981 | mA | ff_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_pass_off | at most 0.4 | 0.34093 | V | ff_hot iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
 
-Made by `.ci/run` (which calls `make test`) on a fresh clone at commit 58cad04, 2026-12-25 16:25 UTC; CI's total time was 24 min 56 s.
+Made by `.ci/run` (which calls `make test`) on a fresh clone at commit 50dcae1, 2026-12-25 16:55 UTC; CI's total time was 20 min 38 s.
 
 <!-- end of results -->
 
