@@ -24,4 +24,12 @@ Xloop_en loop_en_a VSS VSS VIN VIN LOOP_EN sky130_fd_sc_hd__buf_2
 Xsc_run  sc_run_a  VSS VSS VIN VIN SC_RUN  sky130_fd_sc_hd__buf_2
 Xcmp_en  cmp_en_a  VSS VSS VIN VIN CMP_EN  sky130_fd_sc_hd__buf_2
 Xpgood   pgood_a   VSS VSS VIN VIN PGOOD   sky130_fd_sc_hd__buf_2
+
+* PGOOD pull-down, about 3 Mohm. Below about 0.74 V of VIN the buffer's devices are all below
+* threshold and leave PGOOD near half of VIN with EN low (ss and ff, -40 C); the resistor holds it
+* low then, and costs 0.6 uA at tt while PGOOD is high
+XRpg1 PGOOD pgpd1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=100
+XRpg2 pgpd1 pgpd2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=100
+XRpg3 pgpd2 pgpd3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=100
+XRpg4 pgpd3 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=100
 .ends
