@@ -86,3 +86,8 @@ logic: $(LOGIC_DIR)/ldo_seq_tb
 $(LOGIC_DIR)/%: tests/%.sv rtl/ldo_seq.sv
 	@mkdir -p $(LOGIC_DIR)
 	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $^
+
+# the sequencer's bench runs around the real-number model
+$(LOGIC_DIR)/ldo_seq_tb: tests/ldo_seq_tb.sv rtl/ldo_seq.sv model/ldo_model.sv
+	@mkdir -p $(LOGIC_DIR)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $^
