@@ -74,9 +74,10 @@ First review
      - EN is the macro's reset and stays low until VIN reaches 1.62 V (condition of use).
      - reset test in Icarus (every output known after EN low) and the modes bench's VIN ramp with EN
        low, then EN high: the wake-up that follows meets the wake-up limits at every corner. With EN
-       low, PGOOD stands above half of VIN for part of the ramp at ss_cold and ff_cold, while VIN is
-       below 0.74 V and the kit's gates are not yet working. Holds for the sequencer; the early PGOOD
-       is open and listed.
+       low, PGOOD stood above half of VIN for part of the ramp at ss_cold and ff_cold, while VIN was
+       below 0.74 V and the kit's gates were not yet working; a pull-down of about 3 Mohm at PGOOD now
+       holds it low (design notes, "PGOOD above half of VIN on a slow supply ramp"), judged by the row
+       modes_ramp_pgood_low at every corner. Holds.
    * - R8
      - PGOOD stays high if CLK stops, however far VOUT falls.
      - medium

@@ -488,3 +488,16 @@ not yet within 2% for its last 3 clocks, so that a late wake-up is judged: at ss
 27.3 us, missed, where it had printed no figure (all `signoff sim` at ss_cold and tt, 2026-12-25). A
 whole run with every bench at its longer length took 38.6 min in CI, over its 30 minute budget; the
 pause keeps the longer runs to the cases that need them.
+
+## PGOOD above half of VIN on a slow supply ramp
+
+With EN low and VIN ramping from 0, PGOOD stood above half of VIN until VIN reached 0.74 V at ss_cold
+and 0.58 V at ff_cold (modes bench, figures ramp_pgood_early = 1 and ramp_pgood_vin, `signoff sim` at
+each corner). PGOOD leaves the macro through a kit buffer on VIN. Below about two thresholds of VIN
+every device of that buffer is below threshold, and its output rests wherever the leakages balance,
+near half of VIN at -40 C. The sequencer's reset cannot help, since it is the buffer itself that does
+not yet work. A pull-down of four res_xhigh_po segments (0.35 x 100 um each, about 3 Mohm) on the PGOOD
+pin fixes it: ramp_pgood_early = 0 at ss_cold and ff_cold in the same bench. The resistor draws 0.6 uA
+while PGOOD is high (iq bench at tt, 107.05 to 107.66 uA) and lowers PGOOD's high level by 1.4 mV. The
+row modes_ramp_pgood_low now judges the ramp at every corner.
+
