@@ -15,7 +15,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check-kit seq test-seq logic test-names test-scripts layout plot
+.PHONY: all sim test check-kit seq test-seq logic test-names test-scripts layout plot flow gate-wakeup
 
 all: seq
 
@@ -86,3 +86,7 @@ logic: $(LOGIC_DIR)/ldo_seq_tb
 $(LOGIC_DIR)/%: tests/%.sv rtl/ldo_seq.sv
 	@mkdir -p $(LOGIC_DIR)
 	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $^
+
+# the sequencer through the kit's stock OpenROAD flow (build/flow); NUM_CORES defaults to nproc
+flow: check-kit
+	flow/run.sh
