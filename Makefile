@@ -90,3 +90,9 @@ $(LOGIC_DIR)/%: tests/%.sv rtl/ldo_seq.sv
 # the sequencer through the kit's stock OpenROAD flow (build/flow); NUM_CORES defaults to nproc
 flow: check-kit
 	flow/run.sh
+
+# one wake-up at tt, 5 mA and 50 uA, with the routed sequencer's cells on transistors in place of d_cosim,
+# then the d_cosim run beside it (outside CI; build/gate_wakeup)
+gate-wakeup: check-kit seq layout
+	@test -f build/flow/results/sky130hd/ldo_seq/base/6_final.spef || flow/run.sh
+	flow/gate_wakeup.sh

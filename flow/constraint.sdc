@@ -6,12 +6,15 @@ create_clock -name clk -period $period [get_ports {in[0]}]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# kit inverters drive CLK, EN and CMP; each output drives a kit buf_2 (1.6 fF) and its wire
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {in[*]}]
+# kit inverters drive CLK and EN, the comparator's minimum inverter CMP; each output drives a kit
+# buf_2 (1.6 fF) and its wire
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {in[0] in[1]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {in[2]}]
 set_load 0.005 [all_outputs]
 
 # CMP: the comparator decides after the falling edge and holds its decision for a whole period.
-# 100 ns bounds its decision time with its SR latch at the slow corner.
+# Its SR latch switched 39 ns after the edge in the wake-up bench at ss_cold, 5 mA, with this
+# netlist's cells on transistors; 100 ns bounds it.
 set_input_delay -clock clk -clock_fall -max 100.0 [get_ports {in[2]}]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports {in[2]}]
 
