@@ -15,7 +15,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check-kit seq test-seq logic test-names test-scripts layout plot
+.PHONY: all sim test check-kit seq test-seq logic test-names test-scripts layout plot flow gate-wakeup
 
 all: seq
 
@@ -91,3 +91,13 @@ $(LOGIC_DIR)/%: tests/%.sv rtl/ldo_seq.sv
 $(LOGIC_DIR)/ldo_seq_tb: tests/ldo_seq_tb.sv rtl/ldo_seq.sv model/ldo_model.sv
 	@mkdir -p $(LOGIC_DIR)
 	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $^
+
+# the sequencer through the kit's stock OpenROAD flow (build/flow); NUM_CORES defaults to nproc
+flow: check-kit
+	flow/run.sh
+
+# one wake-up at tt, 5 mA and 50 uA, with the routed sequencer's cells on transistors in place of d_cosim,
+# then the d_cosim run beside it (outside CI; build/gate_wakeup)
+gate-wakeup: check-kit seq layout
+	@test -f build/flow/results/sky130hd/ldo_seq/base/6_final.spef || flow/run.sh
+	flow/gate_wakeup.sh
