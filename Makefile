@@ -15,7 +15,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check-kit seq test-seq logic test-names test-scripts layout plot
+.PHONY: all sim test check-kit seq test-seq logic test-names test-scripts layout plot datasheet
 
 all: seq
 
@@ -48,14 +48,21 @@ layout: check-kit
 	  test -f build/layout/$$c.gds || { tail -n 20 build/layout/$$c.log; exit 1; }; \
 	done
 
-# the plots in doc/: the Bode plot from the stability bench, the drawn leaves from their GDS; matplotlib
-# comes from the distribution's python3-matplotlib, for the system's Python
+# the plots in doc/: the Bode plot from the stability bench, the drawn leaves from their GDS, and the
+# datasheet's curves (benches at tt, the last sign-off run's mismatch seeds, the model's VOUT against load);
+# matplotlib comes from the distribution's python3-matplotlib, for the system's Python
 SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON_EXE    ?= python3
-plot: check-kit layout
+plot: check-kit layout seq
 	@$(SYSTEM_PYTHON) -c 'import matplotlib' 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-matplotlib; }
 	$(SYSTEM_PYTHON) doc/bode.py
 	$(PYTHON_EXE) doc/layout_png.py
+	$(SYSTEM_PYTHON) doc/curves.py
+
+# doc/datasheet.md from the last sign-off run (build/signoff/ldo) and the plots; CI_LOG=FILE adds CI's time
+CI_LOG ?=
+datasheet:
+	python3 doc/datasheet.py $(CI_LOG)
 
 # wrong corner and kit names must stop with a clear message
 test-names:

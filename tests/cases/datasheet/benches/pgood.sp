@@ -1,0 +1,1 @@
+* pgood: datasheet test input

@@ -1,0 +1,1 @@
+* regulation: datasheet test input
