@@ -288,6 +288,8 @@ def sources(root, run):
 
 
 def run_line(root, run, ci_log):
+    if not os.path.exists(os.path.join(run, "report.json")):
+        fail(f"no sign-off report in {os.path.relpath(run, ROOT)}; run make test first")
     stamp = datetime.datetime.fromtimestamp(
         os.path.getmtime(os.path.join(run, "report.json")), datetime.timezone.utc)
     made = "`signoff run signoff/ldo.toml`"

@@ -170,6 +170,10 @@ class Document(Case):
         self.write("make test\n", "ci.log")
         self.assertFails(lambda: datasheet.run_line(self.root, self.run, os.path.join(self.root, "ci.log")))
 
+    def test_document_without_a_run_fails(self):
+        os.remove(os.path.join(self.run, "report.json"))
+        self.assertFails(lambda: datasheet.main(root=self.root, run=self.run))
+
     def test_sources_changed_since_the_run_fail(self):
         self.write("* pgood: changed\n", "benches", "pgood.sp")
         self.assertFails(lambda: datasheet.run_line(self.root, self.run, None))
