@@ -86,3 +86,21 @@ logic: $(LOGIC_DIR)/ldo_seq_tb
 $(LOGIC_DIR)/%: tests/%.sv rtl/ldo_seq.sv
 	@mkdir -p $(LOGIC_DIR)
 	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $^
+
+# the real-number model: lint, and records too long for CI, run through the model with the parameters of a
+# parameter run at tt (the model bench's own command); results under build/model/
+MODEL_DIR     ?= build/model
+MODEL_RECORDS ?= load vin pulses
+.PHONY: model-lint model-params model-records
+
+model-lint:
+	$(VERILATOR) --lint-only -Wall --timing --timescale 1ns/1ps --top-module ldo_model model/ldo_model.sv rtl/ldo_seq.sv
+
+model-params: check-kit seq
+	@test -f build/layout/ldo_ota.gds -a -f build/layout/ldo_scnet.gds || { echo "error: no drawn leaves in build/layout: run make layout"; exit 1; }
+	rm -rf $(MODEL_DIR)/params
+	$(SIGNOFF) sim signoff/ldo.toml model --corner tt --samples 0 --out $(MODEL_DIR)/params -j 1
+	@test -f $(MODEL_DIR)/params/spec/model/tt/parameters.json || { echo "error: the parameter run at tt gave no parameters"; exit 1; }
+
+model-records: model-params
+	python3 model/records.py $(MODEL_DIR)/params/spec/model/tt/parameters.json $(MODEL_DIR) $(MODEL_RECORDS)
