@@ -15,7 +15,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check-kit seq test-seq logic test-names test-scripts layout plot datasheet flow gate-wakeup
+.PHONY: all sim test check-kit seq test-seq logic logic-figures test-names test-scripts layout plot datasheet flow gate-wakeup
 
 all: seq
 
@@ -53,7 +53,7 @@ layout: check-kit
 # matplotlib comes from the distribution's python3-matplotlib, for the system's Python
 SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON_EXE    ?= python3
-plot: check-kit layout seq
+plot: check-kit layout seq model-records
 	@$(SYSTEM_PYTHON) -c 'import matplotlib' 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-matplotlib; }
 	$(SYSTEM_PYTHON) doc/bode.py
 	$(PYTHON_EXE) doc/layout_png.py
@@ -89,6 +89,15 @@ test-seq: $(LOGIC_DIR)/ldo_seq_reset_tb
 
 logic: $(LOGIC_DIR)/ldo_seq_tb
 	@$(VVP) -n $<
+
+# both benches for the sign-off's logic bench: each bench's figure line, and an error only where a bench
+# printed none (a crash or its time-out). A failed check is a figure that its row judges, so the benches'
+# own non-zero exit on a failed check is not passed on here.
+logic-figures: $(LOGIC_DIR)/ldo_seq_reset_tb $(LOGIC_DIR)/ldo_seq_tb
+	@for bench in $^; do \
+	  $(VVP) -n $$bench > $$bench.log 2>&1; cat $$bench.log; \
+	  grep -q -E '^(unknown_outputs|failures) = [0-9]+$$' $$bench.log || { echo "error: $$bench printed no figure"; exit 1; }; \
+	done
 
 $(LOGIC_DIR)/%: tests/%.sv rtl/ldo_seq.sv
 	@mkdir -p $(LOGIC_DIR)

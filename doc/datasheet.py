@@ -217,14 +217,9 @@ def characteristics(run, root, specs, corners, pending):
         if said.startswith(("pending", "missed")) and (key in reasons or reason):
             said += ": " + best_figure(reasons.get(key, reason))
 
-        if bench == "model":
-            netlist = "real-number model"
-        elif bench == "flow":
-            netlist = "RTL through the flow"
-        else:
-            netlist = results_table.netlist_of(run, spec, table_status)
-            if netlist == "-" and os.path.isdir(os.path.join(run, "spec", bench)):
-                netlist = results_table.netlist_of(run, spec, "schematic")
+        netlist = results_table.netlist_of(run, spec, table_status)
+        if netlist == "-" and os.path.isdir(os.path.join(run, "spec", bench)):
+            netlist = results_table.netlist_of(run, spec, "schematic")
 
         row_corners = spec.get("corners", corners)
         if bench in once:

@@ -83,7 +83,10 @@ First review
      - medium
      - CLK must run whenever EN is high (condition of use in the README); a clock-loss detector is
        further work.
-     - The model that is to cover a stopped clock is not built yet; listed.
+     - The real-number model's 1 ms record (`make model-records`) stops the clock low and high for 50 us
+       each and lets EN fall with the clock stopped: the sequencer holds its step and PGOOD, and EN
+       still resets it at once. A stopped clock with VOUT falling is outside the conditions of use;
+       not tested further.
    * - R9
      - About 110 whole-circuit transients at 1.5 to 3 min each miss CI's 30 minutes.
      - medium

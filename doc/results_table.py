@@ -167,8 +167,16 @@ def extracted_cells(run, spec):
 def netlist_of(run, spec, status):
     """Schematic or extracted, as the run's verdict says; the verdict says 'schematic' for a bench that
     ran drawn leaves from their extraction, so those are named from the run's netlists."""
-    if spec["figure"].startswith("logic."):
-        return "RTL, Icarus"
+    bench = spec["figure"].split(".", 1)[0]
+    if bench == "logic":
+        return "RTL with the model, Icarus"
+    if bench in ("flow", "model") and not os.path.isdir(os.path.join(run, "spec", bench)):
+        return "-"
+    if bench == "flow":
+        return "routed on sky130_fd_sc_hd"
+    if bench == "model":
+        cells = extracted_cells(run, spec)
+        return "model against the schematic" + (", " + " and ".join(cells) + " extracted" if cells else "")
     for kind in ("schematic", "extracted"):
         if kind in status:
             cells = extracted_cells(run, spec)

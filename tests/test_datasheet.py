@@ -104,7 +104,7 @@ class Characteristics(Case):
 
     def test_a_row_with_no_bench_says_no_figure_with_its_reason(self):
         self.assertEqual(self.cells("model_wakeup")[3:],
-                         ["-", "no figure", "-", "%", "at most 15", "real-number model",
+                         ["-", "no figure", "-", "%", "at most 15", "-",
                           "pending: the model is not built yet", "not run"])
 
     def test_met_row_without_a_figure_at_one_load_fails(self):

@@ -501,3 +501,60 @@ pin fixes it: ramp_pgood_early = 0 at ss_cold and ff_cold in the same bench. The
 while PGOOD is high (iq bench at tt, 107.05 to 107.66 uA) and lowers PGOOD's high level by 1.4 mV. The
 row modes_ramp_pgood_low now judges the ramp at every corner.
 
+## Model's wake-up 17% slow at ss_cold with one staircase ratio
+
+The model's first cut stepped its target with one staircase ratio, measured on the SC network with VFB
+held at VREF by a bench amplifier (0.668 at tt), and followed it through a first-order loop at the 5 mA
+crossover. It woke in 22.37 us against the transistors' 19.06 us at ss_cold (17.4%, against the 15% of
+the model_wakeup row) and was 8% slow at tt (model bench, `signoff sim` at each corner). The
+transistors' target converged at about 0.60 a clock. VFB also carries the error amplifier's input
+device, so with VOUT held still VFB decays at 0.736 a clock: a VOUT that lags its set point leaves VFB
+lower, and each transfer moves the target further. The model now takes both ratios from the SC
+network's block simulation and steps its target by both (model/README.md, "Equations"). Its errors are
+0.28 to 3.74% over the five corners in the same runs.
+
+## Overload: the loop winds up and VOUT rises to VIN
+
+A probe of the model's wake-up deck at tt (schematic with the drawn leaves extracted, outside CI) drew
+200 mA from 40 to 60 us, 40 times the largest load of the specification. VOUT collapsed and PGOOD fell
+after four low decisions, as it must. When the overload ended, VOUT rose to VIN (1.79 V) and stayed
+above 1.26 V until 73.7 us, and PGOOD rose again at 61.5 us with VOUT at 1.79 V. While VOUT is held down,
+each transfer of the SC divider pulls VFB toward half of the collapsed VOUT, and the amplifier drives
+the pass gate to its floor; once the load lets go, VOUT charges the 100 pF at the pass device's full
+current, and the divider needs about ten clocks to carry VFB back, as in a wake-up. The real-number
+model misses this (it peaks at 1.274 V after the same overload), since it holds no state for the
+amplifier's wind-up. Not mended: the load lies outside the specification's range. A restart through
+PRE (VFB tied to VREF, the loop off) on PGOOD's fall would start the staircase again from the
+collapsed VOUT, but it would also act on today's load steps, which take VOUT below the trip point for
+several clocks (load_step_dv is still open); a clamp on VFB's excursion is the other way. Either
+changes the sequence or the loop, so it is to be reviewed before it is built. The item is listed
+(review:overload_recovery).
+
+## Flow: clock nets left without parasitics
+
+The clock tree's buffers and nets took their names from the clock port in[0]. The flow's final
+parasitics file escaped the brackets and its own reader then missed those names (warnings STA-1648 and
+STA-1650), so the clock nets were timed without wire loads. A hook after clock-tree synthesis
+(flow/cts_names.tcl) renames them; the warnings are gone and the clock nets are annotated.
+
+## Flow: a delay buffer on every port
+
+Left to itself, the flow buffered every port with the delay cell clkdlybuf4s15_1. On EN's reset tree
+that cost 0.8 ns and a 0.66 ns edge at the slow corner. The ports now get buf_2
+(BUFFER_PORTS_ARGS in flow/config.mk).
+
+## Gate-level wake-up: the tie cell has no model
+
+The routed sequencer holds one conb_1 tie cell, whose kit netlist uses a res_generic_po resistor that the
+kit's ngspice models lack. The converter (flow/gate_logic.py) writes its two resistors as plain
+4.69 ohm resistors (50 ohm a square, 45/480 of a square). The wake-up with the routed cells on
+transistors at tt (`make gate-wakeup`, drawn leaves extracted) gave t_settle_us 16.538 at 5 mA and
+15.428 at 50 uA, VOUT peaks 1.1952 and 1.1991 V and VOUT at PGOOD 1.1445 and 1.1481 V, against 16.537,
+15.428, 1.1952, 1.1991, 1.1445 and 1.1481 for the d_cosim sequencer in the same target. The same gate
+deck at ss_cold, 5 mA gave 19.06 us. The gate version draws a larger current at clock edges
+(ivin_edge_ma 1.15 against 0.525 mA) and 0.23 uA in reset at tt against 0.013 uA. These runs were made
+before PGOOD got its pull-down; with the gate netlist and no pull-down, PGOOD stood above half of VIN on
+the slow ramp with EN low up to 0.824 V at ss_cold and 0.657 V at ff_cold, higher than with d_cosim
+(0.738 and 0.577 V), since the buffers that the flow adds at EN and PGOOD stop restoring levels below
+about 0.8 V. The gate-level wake-up has not been rerun with the pull-down.
+
