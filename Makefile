@@ -84,15 +84,16 @@ $(SEQ_DIR)/ldo_seq.so: rtl/ldo_seq.sv
 	cd $(SEQ_DIR) && $(NGSPICE) vlnggen -- -sv -j 1 ldo_seq.v > vlnggen.log 2>&1
 	test -f $@ || { tail -n 20 $(SEQ_DIR)/vlnggen.log; exit 1; }
 
+# the sequencer's reset test and its bench around the model: each prints its figure, and the target
+# fails where that figure is not 0 or is missing (a crash, the bench's time-out)
 test-seq: $(LOGIC_DIR)/ldo_seq_reset_tb
-	$(VVP) -n $<
+	@$(VVP) -n $< | tee $<.log; grep -q -x 'unknown_outputs = 0' $<.log
 
 logic: $(LOGIC_DIR)/ldo_seq_tb
-	@$(VVP) -n $<
+	@$(VVP) -n $< | tee $<.log; grep -q -x 'failures = 0' $<.log
 
-# both benches for the sign-off's logic bench: each bench's figure line, and an error only where a bench
-# printed none (a crash or its time-out). A failed check is a figure that its row judges, so the benches'
-# own non-zero exit on a failed check is not passed on here.
+# both benches for the sign-off's logic bench: their figure lines, and an error only where a bench printed
+# none. A failed check is a figure that its row judges.
 logic-figures: $(LOGIC_DIR)/ldo_seq_reset_tb $(LOGIC_DIR)/ldo_seq_tb
 	@for bench in $^; do \
 	  $(VVP) -n $$bench > $$bench.log 2>&1; cat $$bench.log; \
