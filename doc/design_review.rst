@@ -213,10 +213,10 @@ and covered by the run named here.
 Review of the second plan (M)
 -----------------------------
 
-A helper who had no part in the second plan tried to break it on the landed schematic (the two drawn
-leaves taken from their extraction, input pair W/L 6/12), with the project's benches at single corners
+The second plan was tried on the landed schematic (the two drawn leaves taken from their extraction,
+input pair W/L 6/12) by a review with no part in the plan, with the project's benches at single corners
 and operating-point, small-signal and kick probes built on the stability bench's loop, outside CI, on
-2026-12-25. It did not run the load steps, ripple, line step or pgood benches, the wake-up at corners
+2026-12-25. The review did not run the load steps, ripple, line step or pgood benches, the wake-up at corners
 other than ss_cold and ss_hot, ss_hot regulation with mismatch, the crossings X2 and X3, or any
 transient start-up from a forced state. Its findings:
 
