@@ -106,9 +106,12 @@ module ldo_model #(
         bias_time = (bias_en === 1'b1) ? bias_time + STEP : 0.0;
         bias_up = bias_time >= BIAS_START;
 
-        // main loop: first order at the crossover, DC drop rout x load, VIN through the line slope
+        // main loop: first order at the crossover, DC drop rout x load, VIN through the line slope. The
+        // drop is interpolated, not rout: rout falls about as 1 / load, and its interpolation times the
+        // load bulged between the measured loads
         crossover = $exp(at_load(load, $ln(CROSSOVER_LIGHT), $ln(CROSSOVER_MID), $ln(CROSSOVER_HEAVY)));
-        drop = at_load(load, ROUT_LIGHT, ROUT_MID, ROUT_HEAVY) * load - LINE_SLOPE * (vin - VIN_MEASURED);
+        drop = at_load(load, ROUT_LIGHT * LOAD_LIGHT, ROUT_MID * LOAD_MID, ROUT_HEAVY * LOAD_HEAVY)
+               - LINE_SLOPE * (vin - VIN_MEASURED);
 
         // SC divider: VFB is held at VREF until RUN, so the target follows VOUT. Each phase 2 in RUN (the
         // falling CLK edge) leaves STAIR_RATIO of the target's error. VFB also carries the amplifier's

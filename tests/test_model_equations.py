@@ -70,6 +70,13 @@ class ModelRuns(unittest.TestCase):
         self.run_model(dict(FAST, LINE_SLOPE=0.1), vin=1.98)
         self.assertAlmostEqual(self.vout[-1], 1.2 + 0.1 * (1.98 - 1.8), delta=1e-4)
 
+    def test_dc_drop_between_measured_loads(self):
+        # 5 mV at each measured load: 5 mV between them too, where rout x load interpolated gave 9.2 mV
+        equal = dict(FAST, ROUT_LIGHT=100.0, ROUT_MID=10.0, ROUT_HEAVY=1.0)
+        for load in (0.2e-3, 2e-3):
+            self.run_model(equal, iload=load)
+            self.assertAlmostEqual(self.vout[-1], 1.2 - 5e-3, delta=1e-4)
+
     def test_current_limit(self):
         # 10 uA to spare on 100 pF: 0.1 V/us from the first transfer
         limits = {"PASS_LIMIT_LOW": 5.01e-3, "PASS_LIMIT_MID": 5.01e-3, "PASS_LIMIT_HIGH": 5.01e-3}

@@ -513,6 +513,16 @@ lower, and each transfer moves the target further. The model now takes both rati
 network's block simulation and steps its target by both (model/README.md, "Equations"). Its errors are
 0.28 to 3.74% over the five corners in the same runs.
 
+## Model's VOUT against load bulged between the measured loads
+
+The first record of VOUT against load through the model (`make model-records`, tt parameters) was not
+monotonic: 1.1989 V at 50 uA, 1.1951 V at 250 uA, 1.1981 V at 0.5 mA, 1.1929 V at 3 mA and 1.1953 V at
+5 mA. The model interpolated its loop's output resistance in ln(I) between the three measured loads and
+multiplied it by the load, but that resistance falls about as 1/I, so the product bulged by up to 3.3 mV
+between the points. The model now interpolates the DC drop itself, which the measured points give as
+ROUT x I, and the record falls smoothly from 1.1989 to 1.1953 V (doc/vout_load.png). A unit test holds a
+drop that is equal at the three loads to the same drop between them.
+
 ## Overload: the loop winds up and VOUT rises to VIN
 
 A probe of the model's wake-up deck at tt (schematic with the drawn leaves extracted, outside CI) drew

@@ -26,7 +26,8 @@ Each step the model works through the following, in this order.
    so T follows VOUT and RUN starts from wherever VOUT stands. On each falling CLK edge with sc_run high
    (phase 2), with the end point E = 2 VREF GAIN_ERROR,
    T' = E + STAIR_RATIO (T - E) + (STAIR_RATIO_VOUT_HELD - STAIR_RATIO) (VSET - VOUT).
-3. The set point is VSET = T - ROUT(I) I + LINE_SLOPE (VIN - VIN_MEASURED).
+3. The set point is VSET = T - V_DROP(I) + LINE_SLOPE (VIN - VIN_MEASURED), where V_DROP is ROUT I at
+   each measured load.
 4. With EN, loop_en and the bias up, the pass device gives
    I_pass = I + COUT 2 pi f_c(I) (VSET - VOUT), clamped to 0 and to PASS_LIMIT(VIN). Otherwise it is off.
 5. COUT dVOUT/dt = I_pass - I, and VOUT never goes below 0 V.
@@ -34,8 +35,10 @@ Each step the model works through the following, in this order.
 7. On each falling CLK edge with cmp_en high, cmp = VOUT TAP_RATIO > VREF; cmp_en low clears it.
 
 Unclamped, steps 4 and 5 make VOUT follow VSET as a first-order lag at the loop's crossover f_c.
-f_c and ROUT are interpolated in ln(I) between the three measured loads (50 uA, 0.5 mA, 5 mA) and held
-beyond them. PASS_LIMIT and PASS_ON are interpolated linearly in VIN between 1.62, 1.80 and 1.98 V.
+f_c (as its logarithm) and V_DROP are interpolated in ln(I) between the three measured loads (50 uA,
+0.5 mA, 5 mA) and held beyond them. V_DROP is interpolated rather than ROUT: ROUT falls about as 1 / I,
+and ROUT interpolated, times I, bulged between the measured loads (by up to 3.3 mV in the first record of VOUT
+against load). PASS_LIMIT and PASS_ON are interpolated linearly in VIN between 1.62, 1.80 and 1.98 V.
 
 The second staircase ratio needs a word. For an ideal divider with Ctop = Cbot and C1 = C2 the update of T
 does not depend on VOUT, and T' = E + r (T - E) with r = Ctop / (Ctop + C1). VFB also carries the error
