@@ -108,11 +108,11 @@ the drawn leaves extracted, no mismatch):
 
 | corner | quiescent current at 50 uA, uA (150 at tt) | power-down current, uA (5 at ff_hot, stretch) |
 |---|---|---|
-| tt | 107.0 | 0.014 |
-| ss_cold | 140.1 | 0.004 |
-| ss_hot | 71.9 | 0.77 |
-| ff_cold | 145.2 | 0.009 |
-| ff_hot | 43.6 | 51.1 |
+| tt | 107.7 | 0.014 |
+| ss_cold | 140.6 | 0.004 |
+| ss_hot | 72.4 | 0.77 |
+| ff_cold | 146.0 | 0.009 |
+| ff_hot | 44.4 | 51.1 |
 
 Run with `signoff sim signoff/ldo.toml iq --corner C` and `... powerdown --corner C` on 2026-12-25, on the
 same cells as the sign-off run named below the results table. The limits apply at tt and ff_hot alone;

@@ -501,6 +501,18 @@ pin fixes it: ramp_pgood_early = 0 at ss_cold and ff_cold in the same bench. The
 while PGOOD is high (iq bench at tt, 107.05 to 107.66 uA) and lowers PGOOD's high level by 1.4 mV. The
 row modes_ramp_pgood_low now judges the ramp at every corner.
 
+## Mismatch seeds drew anew after PGOOD's pull-down
+
+The first sign-off run with PGOOD's pull-down moved every mismatch row although the pull-down touches
+nothing that they measure: vout_mismatch's worst from 1.1872 to 1.1805 V, wakeup_overshoot_seeds' worst
+from 1.2464 to 1.2549 V (ff_hot, 50 uA, sample 10), pgood_threshold_seeds' from 1.0939 to 1.092 V, while
+the rows without mismatch held to the last digit. The four new resistors are placed in ldo_logic, which
+the decks include ahead of the rest of the macro, and each takes its own mismatch draws, so every later
+device of a seed draws other numbers. A scratch copy of the earlier circuit with the same four
+resistors left unconnected (wakeup bench, ff_hot, 50 uA, ten seeds) gave the same 1.2549 V at sample 10.
+The new draws are as valid as the old, but they leave the overshoot over the ten seeds 5 mV below its
+1.26 V limit, where the old ones left 14 mV.
+
 ## Model's wake-up 17% slow at ss_cold with one staircase ratio
 
 The model's first cut stepped its target with one staircase ratio, measured on the SC network with VFB
