@@ -259,9 +259,14 @@ def characteristics(run, root, specs, corners, pending):
     return out
 
 
+# the project's own sources of the command benches and the configuration, which the report does not
+# list among its inputs
+OWN_SOURCES = ("signoff", "model", "flow", "rtl", "Makefile", "tests/ldo_seq_tb.sv", "tests/ldo_seq_reset_tb.sv")
+
+
 def sources(root, run):
-    """The commit whose cells and benches the run simulated: the last to change them, provided the
-    working tree still holds exactly what the run read."""
+    """The commit whose cells, benches, model, logic and flow the run simulated: the last to change them,
+    provided the working tree still holds exactly what the run read and no change to the rest."""
     with open(os.path.join(run, "report.json")) as f:
         inputs = json.load(f).get("inputs")
     if not isinstance(inputs, dict) or not inputs:
@@ -276,6 +281,10 @@ def sources(root, run):
         with open(os.path.join(root, path), "rb") as f:
             if hashlib.sha256(f.read()).hexdigest() != inputs[path]:
                 fail(f"{path} differs from the file that the sign-off run read; rerun make test")
+    own = subprocess.run(["git", "-C", root, "ls-files", "--", *OWN_SOURCES], capture_output=True, text=True)
+    if own.returncode != 0:
+        fail(f"git cannot list the project's sources: {own.stderr.strip()}")
+    tracked += own.stdout.split()
     if subprocess.run(["git", "-C", root, "diff", "--quiet", "HEAD", "--", *tracked]).returncode != 0:
         fail("the sign-off run read uncommitted changes; commit them and rerun make test")
     return subprocess.run(["git", "-C", root, "log", "-1", "--format=%h", "--", *tracked],
@@ -294,7 +303,7 @@ def run_line(root, run, ci_log):
         if not times:
             fail(f"no 'CI time' line in {ci_log}")
         made = f"`.ci/run`, which calls `make test`, in {times[-1]} of CI time"
-    return f"the sign-off run of {stamp:%Y-%m-%d %H:%M} UTC on the cells and benches of commit " \
+    return f"the sign-off run of {stamp:%Y-%m-%d %H:%M} UTC on the cells, benches, model, logic and flow of commit " \
            f"{sources(root, run)}, made by {made}"
 
 

@@ -91,7 +91,11 @@ First review
      - About 110 whole-circuit transients at 1.5 to 3 min each miss CI's 30 minutes.
      - medium
      - Only measured nodes are saved; runs go in parallel, one ngspice thread each.
-     - CI's total time is printed by CI and given under the README's results table. Holds.
+     - CI's total time is printed by CI and given under the README's results table: 20 to 25 min
+       before the model's bench, the flow and two more planted faults came in, 33 min 26 s since,
+       above the 30 minutes that CI aims at. The runs keep all eight cores busy (244 min of run time
+       in 31 min in the first such run), and a whole-circuit run beside seven others takes about twice its time alone.
+       Open: the regulation bench's 60 mismatch runs are half of the run time.
    * - R10
      - The pass device's off-leakage at ff, 125 C, 1.98 V may reach 2 to 10 uA against the 5 uA stretch
        row.
@@ -296,7 +300,8 @@ transient start-up from a forced state. Its findings:
        specification's 150 uA row is met).
      - low (a budget of the plan, not a row)
      - Not changed for this finding. The wake-up change (design notes, "Wake-up at ss, -40 C, 5 mA:
-       27.3 us, then 19.1 us") halved the follower's bias, and the figure is 107.0 uA since.
+       27.3 us, then 19.1 us") halved the follower's bias, and the figure was 107.0 uA since, and is
+       107.7 uA with PGOOD's pull-down (R7).
      - iq bench, row iq. Met.
 
 Cases that held in this review: the phase margin at the twenty load and corner points (49.6 to 86.7

@@ -168,6 +168,8 @@ def netlist_of(run, spec, status):
     """Schematic or extracted, as the run's verdict says; the verdict says 'schematic' for a bench that
     ran drawn leaves from their extraction, so those are named from the run's netlists."""
     bench = spec["figure"].split(".", 1)[0]
+    if spec["figure"] == "logic.unknown_outputs":
+        return "RTL, Icarus"
     if bench == "logic":
         return "RTL with the model, Icarus"
     if bench in ("flow", "model") and not os.path.isdir(os.path.join(run, "spec", bench)):

@@ -163,7 +163,7 @@ class Document(Case):
         head = subprocess.run(["git", "-C", self.root, "rev-parse", "--short", "HEAD"],
                               capture_output=True, text=True, check=True).stdout.strip()
         self.assertEqual(datasheet.run_line(self.root, self.run, os.path.join(self.root, "ci.log")),
-                         f"the sign-off run of 2026-12-25 16:55 UTC on the cells and benches of commit {head}, "
+                         f"the sign-off run of 2026-12-25 16:55 UTC on the cells, benches, model, logic and flow of commit {head}, "
                          "made by `.ci/run`, which calls `make test`, in 20 min 38 s of CI time")
 
     def test_ci_log_without_time_fails(self):
@@ -173,6 +173,22 @@ class Document(Case):
     def test_document_without_a_run_fails(self):
         os.remove(os.path.join(self.run, "report.json"))
         self.assertFails(lambda: datasheet.main(root=self.root, run=self.run))
+
+    def test_a_later_change_of_the_model_is_the_commit_named(self):
+        git = ["git", "-C", self.root, "-c", "user.name=test", "-c", "user.email=test@example.invalid"]
+        before = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        os.makedirs(os.path.join(self.root, "model"))
+        self.write("module ldo_model; endmodule\n", "model", "ldo_model.sv")
+        self.assertIn(f"of commit {before},", datasheet.run_line(self.root, self.run, None))
+        for command in (["add", "model"], ["commit", "-q", "-m", "model"]):
+            subprocess.run(git + command, check=True, capture_output=True)
+        after = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                               check=True).stdout.strip()
+        self.assertNotEqual(before, after)
+        self.assertIn(f"of commit {after},", datasheet.run_line(self.root, self.run, None))
+        self.write("module ldo_model; real v; endmodule\n", "model", "ldo_model.sv")
+        self.assertFails(lambda: datasheet.run_line(self.root, self.run, None))
 
     def test_sources_changed_since_the_run_fail(self):
         self.write("* pgood: changed\n", "benches", "pgood.sp")

@@ -96,6 +96,22 @@ class ResultsTable(unittest.TestCase):
             results_table.table(self.run, self.root)
         self.assertTrue(str(stop.exception.code).startswith("error: "))
 
+    def test_netlist_of_the_logic_model_and_flow_rows(self):
+        said = {figure: results_table.netlist_of(self.run, {"figure": figure}, "")
+                for figure in ("logic.unknown_outputs", "logic.failures", "model.wakeup_error_pct",
+                               "flow.setup_slack_ns")}
+        # the reset test runs the RTL alone, the bench the RTL around the model; a bench with no run
+        # folder names no netlist
+        self.assertEqual(said, {"logic.unknown_outputs": "RTL, Icarus",
+                                "logic.failures": "RTL with the model, Icarus",
+                                "model.wakeup_error_pct": "-", "flow.setup_slack_ns": "-"})
+        for bench in ("model", "flow"):
+            os.makedirs(os.path.join(self.run, "spec", bench, "tt"))
+        self.assertEqual(results_table.netlist_of(self.run, {"figure": "model.wakeup_error_pct"}, ""),
+                         "model against the schematic")
+        self.assertEqual(results_table.netlist_of(self.run, {"figure": "flow.setup_slack_ns"}, ""),
+                         "routed on sky130_fd_sc_hd")
+
     def test_missing_report_fails(self):
         os.remove(self.path("report.json"))
         self.assertFails()

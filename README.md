@@ -63,25 +63,25 @@ named under it; do not edit it by hand.
 |---|---|---|---|---|---|---|
 | vout_typical | at least 1.188, at most 1.212 | 1.1947 | V | tt iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | vout_corners | at least 1.164, at most 1.236 | 1.1929 | V | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
-| vout_mismatch | at least 1.164, at most 1.236 | 1.1872 | V | ss_hot iload=0.005 sample 3 | schematic, ldo_ota and ldo_scnet extracted | met |
+| vout_mismatch | at least 1.164, at most 1.236 | 1.1805 | V | ss_hot iload=0.005 sample 22 | schematic, ldo_ota and ldo_scnet extracted | met |
 | load_step_dv | at most 300 | 1107.6 | mV | ss_hot | schematic, ldo_ota and ldo_scnet extracted | pending |
 | load_step_settle | at most 3 |  | us | no figure at ss_cold | - | pending |
 | phase_margin | at least 45 | 49.556 | deg | ss_cold iload=0.0002 | schematic, ldo_ota and ldo_scnet extracted | met |
 | psrr_10k | at least 35 | 1.0169 | dB | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | pending |
-| clock_ripple | at most 5 | 2.0383 | mV | ss_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
+| clock_ripple | at most 5 | 2.0428 | mV | ss_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_time | at most 20 | 19.058 | us | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_overshoot | at most 1.26 | 1.234 | V | ff_hot iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
 | pgood_wakeup | at least 1.08 | 1.1379 | V | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | pgood_threshold | at least 1.08, at most 1.128 | 1.1019 | V | ss_cold | schematic | met |
 | pgood_drop | at most 5 | 4.4907 | us | ss_cold | schematic | met |
-| iq | at most 150 | 107.05 | uA | tt iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
+| iq | at most 150 | 107.66 | uA | tt iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
 | bias_startup | at most 3 | 1.0559 | us | ff_cold | schematic | met |
-| model_wakeup | at most 15 |  | % | no figure | - | pending, not built |
-| sequencer_bench | at most 0 | 0 |  | tt | RTL, Icarus | met |
+| model_wakeup | at most 15 | 3.7437 | % | ff_cold | model against the schematic, ldo_ota and ldo_scnet extracted | met |
+| sequencer_bench | at most 0 | 0 |  | tt | RTL with the model, Icarus | met |
 | sequencer_reset | at most 0 | 0 |  | tt | RTL, Icarus | met |
-| flow_setup_slack | at least 0 |  | ns | no figure | - | pending, not built |
-| flow_hold_slack | at least 0 |  | ns | no figure | - | pending, not built |
-| flow_violations | at most 0 |  |  | no figure | - | pending, not built |
+| flow_setup_slack | at least 0 | 19.947 | ns | tt | routed on sky130_fd_sc_hd | met |
+| flow_hold_slack | at least 0 | 0.1604 | ns | tt | routed on sky130_fd_sc_hd | met |
+| flow_violations | at most 0 | 0 |  | tt | routed on sky130_fd_sc_hd | met |
 | powerdown_current | at most 5 | 51.079 | uA | ff_hot | schematic, ldo_ota and ldo_scnet extracted | missed (stretch row) |
 | line_step | at most 30 | 420.57 | mV | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | missed (stretch row) |
 | load_step_light_dv | at most 300 |  | mV | no figure at ff_hot, ss_hot | - | pending |
@@ -90,15 +90,16 @@ named under it; do not edit it by hand.
 | modes_toggle_settle | at most 20 | 17.686 | us | ff_hot | schematic, ldo_ota and ldo_scnet extracted | met |
 | modes_ramp_overshoot | at most 1.26 | 1.2352 | V | ff_hot | schematic, ldo_ota and ldo_scnet extracted | met |
 | modes_ramp_settle | at most 20 | 17.725 | us | ff_hot | schematic, ldo_ota and ldo_scnet extracted | met |
-| wakeup_overshoot_seeds | at most 1.26 | 1.2464 | V | ff_hot iload=5e-05 sample 10 | schematic, ldo_ota and ldo_scnet extracted | met |
-| pgood_threshold_seeds | at least 1.08, at most 1.128 | 1.0939 | V | tt sample 11 | schematic | met |
-| pgood_threshold_sigma | at most 0.008 | 0.0052193 | V | tt, sigma of 30 samples | schematic | met |
+| modes_ramp_pgood_low | at most 0 | 0 |  | tt | schematic, ldo_ota and ldo_scnet extracted | met |
+| wakeup_overshoot_seeds | at most 1.26 | 1.2549 | V | ff_hot iload=5e-05 sample 10 | schematic, ldo_ota and ldo_scnet extracted | met |
+| pgood_threshold_seeds | at least 1.08, at most 1.128 | 1.092 | V | tt sample 24 | schematic | met |
+| pgood_threshold_sigma | at most 0.008 | 0.0055661 | V | tt, sigma of 30 samples | schematic | met |
 | cs_headroom | at least 30 | -69.531 | mV | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | pending |
 | follower_headroom | at least 30 | 590.84 | mV | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_crowbar | at most 0.5 | 0.15981 | mA | ff_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_pass_off | at most 0.4 | 0.34093 | V | ff_hot iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
 
-Made by `.ci/run` (which calls `make test`) on a fresh clone at commit 50dcae1, 2026-12-25 16:55 UTC; CI's total time was 20 min 38 s.
+Made by `.ci/run` (which calls `make test`) on a fresh clone at commit c8ab221, 2026-12-25 19:54 UTC; CI's total time was 33 min 26 s.
 
 <!-- end of results -->
 

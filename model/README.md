@@ -98,10 +98,11 @@ it with an error and no figure.
 | ff_cold | 16.39 | 17.02 | 3.74 | 59 |
 | ff_hot | 16.11 | 16.42 | 1.94 | 52 |
 
-Figures from `signoff sim signoff/ldo.toml model --corner C --samples 0 -j 1`, one corner at a time, on the
-circuit of the sign-off run named in the top-level README (transistors: the schematic with ldo_ota and
-ldo_scnet extracted; model: the parameters of that same run). The transistors' times equal those of the
-wake-up bench in that sign-off run.
+Figures from `signoff sim signoff/ldo.toml model --corner C --samples 0 -j 1`, one corner at a time, each
+alone on the machine; beside the other runs of a whole sign-off each run took 88 to 120 s in the first
+two sign-off runs with the model. The sign-off run named in the top-level README printed the same times
+and errors at every corner (transistors: the schematic with ldo_ota and ldo_scnet extracted; model: the
+parameters of that same run), and its wake-up bench the same transistor times.
 
 ## Records
 
