@@ -99,7 +99,7 @@ named under it; do not edit it by hand.
 | wakeup_crowbar | at most 0.5 | 0.15981 | mA | ff_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_pass_off | at most 0.4 | 0.34093 | V | ff_hot iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
 
-Made by `.ci/run` (which calls `make test`) on a fresh clone at commit c8ab221, 2026-12-25 19:54 UTC; CI's total time was 33 min 26 s.
+Made by `.ci/run` (which calls `make test`) on a fresh clone at commit 8951e4d, 2026-12-25 20:25 UTC; CI's total time was 27 min 1 s.
 
 <!-- end of results -->
 
