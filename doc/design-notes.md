@@ -513,6 +513,16 @@ resistors left unconnected (wakeup bench, ff_hot, 50 uA, ten seeds) gave the sam
 The new draws are as valid as the old, but they leave the overshoot over the ten seeds 5 mV below its
 1.26 V limit, where the old ones left 14 mV.
 
+## Sequencer bench's failed check read as no figure
+
+The sequencer's bench around the model first ended with $fatal when a check failed, so that its make
+target exited non-zero. In a run with the planted logic fault (PGOOD clearing on the third low
+decision) the sign-off then voided the whole run, since the bench printed a FATAL line, and reported
+sequencer_bench as not measured rather than missed, which is no catch. Both sequencer benches now end
+with their figure and $finish; `make logic` and `make test-seq` fail where the figure is not 0, and the
+sign-off's command (`make logic-figures`) fails only where a bench printed no figure, a crash or its
+time-out. With the fault the row now reads 5 failures, missed.
+
 ## Model's wake-up 17% slow at ss_cold with one staircase ratio
 
 The model's first cut stepped its target with one staircase ratio, measured on the SC network with VFB
