@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""flow/gate_logic.py on a typed routed netlist, SPEF and kit port list (tests/cases/flow/gate)."""
+"""flow/gate_logic.py on a typed routed netlist, its wire loads in SPEF (wire_loads.txt) and a kit port list
+(tests/cases/flow/gate)."""
 import contextlib
 import importlib.util
 import io
@@ -36,7 +37,7 @@ class GateLogic(unittest.TestCase):
             f.write(text)
 
     def netlist(self):
-        return gate_logic.ldo_logic(self.text("6_final.v"), self.text("6_final.spef"),
+        return gate_logic.ldo_logic(self.text("routed_netlist.v"), self.text("wire_loads.txt"),
                                     self.text("cells.spice")).splitlines()
 
     def assert_fails(self):
@@ -44,7 +45,7 @@ class GateLogic(unittest.TestCase):
             self.netlist()
         err = io.StringIO()
         with contextlib.redirect_stderr(err):
-            status = gate_logic.main([self.path("6_final.v"), self.path("6_final.spef"),
+            status = gate_logic.main([self.path("routed_netlist.v"), self.path("wire_loads.txt"),
                                       self.path("cells.spice"), self.path("out.spice")])
         self.assertEqual(status, 1)
         self.assertFalse(os.path.exists(self.path("out.spice")))
@@ -81,20 +82,20 @@ class GateLogic(unittest.TestCase):
         self.assertIn("Ren_meta__DFF_PN0__1_hi n_net VIN 4.69", self.netlist())
 
     def test_capacitance_unit_of_femtofarads_is_read(self):
-        self.write("6_final.spef", self.text("6_final.spef").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+        self.write("wire_loads.txt", self.text("wire_loads.txt").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
         self.assertIn("Cw_net1 n_net1 VSS 0.00695f", self.netlist())
 
     # missing or garbled input
     def test_net_without_parasitics_fails(self):
-        self.write("6_final.spef", self.text("6_final.spef").replace("*D_NET *2 0.00695\n*END\n", ""))
+        self.write("wire_loads.txt", self.text("wire_loads.txt").replace("*D_NET *2 0.00695\n*END\n", ""))
         self.assert_fails()
 
     def test_spef_net_unknown_to_the_netlist_fails(self):
-        self.write("6_final.spef", self.text("6_final.spef").replace("*4 net\n", "*4 stray\n"))
+        self.write("wire_loads.txt", self.text("wire_loads.txt").replace("*4 net\n", "*4 stray\n"))
         self.assert_fails()
 
     def test_spef_without_unit_fails(self):
-        self.write("6_final.spef", self.text("6_final.spef").replace("*C_UNIT 1 PF\n", ""))
+        self.write("wire_loads.txt", self.text("wire_loads.txt").replace("*C_UNIT 1 PF\n", ""))
         self.assert_fails()
 
     def test_cell_missing_from_the_kit_fails(self):
@@ -102,27 +103,27 @@ class GateLogic(unittest.TestCase):
         self.assert_fails()
 
     def test_unknown_pin_fails(self):
-        self.write("6_final.v", self.text("6_final.v").replace(".RESET_B(net1),\n    .Q(en_meta)",
+        self.write("routed_netlist.v", self.text("routed_netlist.v").replace(".RESET_B(net1),\n    .Q(en_meta)",
                                                                  ".SET_B(net1),\n    .Q(en_meta)"))
         self.assert_fails()
 
     def test_unreadable_instance_fails(self):
-        self.write("6_final.v", self.text("6_final.v").replace("output9 (", "output9 ;("))
+        self.write("routed_netlist.v", self.text("routed_netlist.v").replace("output9 (", "output9 ;("))
         self.assert_fails()
 
     def test_assign_fails(self):
-        self.write("6_final.v", self.text("6_final.v").replace("endmodule", " assign out[5] = en_meta;\nendmodule"))
+        self.write("routed_netlist.v", self.text("routed_netlist.v").replace("endmodule", " assign out[5] = en_meta;\nendmodule"))
         self.assert_fails()
 
     def test_output_port_left_unconnected_fails(self):
-        self.write("6_final.v", self.text("6_final.v").replace(".X(out[5])", ".X(spare)"))
+        self.write("routed_netlist.v", self.text("routed_netlist.v").replace(".X(out[5])", ".X(spare)"))
         self.assert_fails()
 
     def test_missing_netlist_fails(self):
-        os.remove(self.path("6_final.v"))
+        os.remove(self.path("routed_netlist.v"))
         err = io.StringIO()
         with contextlib.redirect_stderr(err):
-            status = gate_logic.main([self.path("6_final.v"), self.path("6_final.spef"),
+            status = gate_logic.main([self.path("routed_netlist.v"), self.path("wire_loads.txt"),
                                       self.path("cells.spice"), self.path("out.spice")])
         self.assertEqual(status, 1)
         self.assertIn("cannot read", err.getvalue())
