@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 """Writes ldo_logic from the routed sequencer's netlist, on the kit's transistor-level cells."""
 import argparse
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from figures import FlowError, read  # noqa: E402
 
 # d_cosim's vectors, msb first: in = {cmp, en, clk}, out = {bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}
 INPUTS = {"in[0]": "CLK", "in[1]": "EN", "in[2]": "CMP"}
@@ -21,16 +25,8 @@ PIN = re.compile(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()]*?)\s*\)")
 SUBCKT = re.compile(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)\s+(.*)$", re.MULTILINE | re.IGNORECASE)
 
 
-class NetlistError(Exception):
+class NetlistError(FlowError):
     pass
-
-
-def read(path):
-    try:
-        with open(path) as f:
-            return f.read()
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error.strerror}")
 
 
 def verilog_name(text):
@@ -168,7 +164,7 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         text = ldo_logic(read(args.verilog), read(args.spef), read(args.kit_spice))
-    except NetlistError as error:
+    except FlowError as error:
         print(f"gate_logic: {error}", file=sys.stderr)
         return 1
     with open(args.output, "w") as f:
