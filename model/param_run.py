@@ -42,17 +42,18 @@ def corner():
     }
 
 
-def simulate(name, where, outputs=()):
-    """Run model/decks/NAME.sp with the corner's header and netlist in the run folder; return its log.
-    The data files that it writes are removed first, so that none is left from an earlier run."""
+def simulate(name, where, outputs=(), source=None, params=""):
+    """Run model/decks/NAME.sp (or the deck SOURCE, with the .param lines PARAMS) with the corner's header
+    and netlist in the run folder; return its log. The data files that it writes are removed first, so
+    that none is left from an earlier run."""
     for output in outputs:
         if os.path.exists(os.path.join(where["dir"], output)):
             os.remove(os.path.join(where["dir"], output))
-    with open(os.path.join(ROOT, "model", "decks", name + ".sp")) as f:
+    with open(source or os.path.join(ROOT, "model", "decks", name + ".sp")) as f:
         title, body = f.read().split("\n", 1)
     deck = os.path.join(where["dir"], name + ".sp")
     with open(deck, "w") as f:
-        f.write(f'{title}\n.include "{where["header"]}"\n.include "{where["netlist"]}"\n')
+        f.write(f'{title}\n.include "{where["header"]}"\n.include "{where["netlist"]}"\n{params}')
         f.write(body.replace("$ROOT", ROOT))
     result = subprocess.run([NGSPICE, "-b", deck], cwd=where["dir"], stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
@@ -127,9 +128,11 @@ def pgood_divider(where):
 
 
 def transistors_wakeup(where):
-    printed = measure.figures(simulate("wakeup", where, ["wakeup.txt"]), ["wakeup_end_s"])
-    time, vout, en, pgood = data(where, "wakeup.txt", ("time", "vout", "en", "pgood"))
-    return measure.wakeup_time(time, vout, en, pgood, where["vdd"], printed["wakeup_end_s"])
+    """The wake-up bench itself at 5 mA: its own t_settle_us, which it prints only for a run that reached
+    its end, woke and settled."""
+    log = simulate("wakeup", where, source=os.path.join(ROOT, "benches", "wakeup.sp"),
+                   params=f".param iload={WAKEUP_LOAD}\n")
+    return measure.figures(log, ["t_settle_us"])["t_settle_us"] * 1e-6
 
 
 # ---- the model ----

@@ -83,11 +83,12 @@ with the corner's models and netlist (the drawn leaves extracted), one ngspice r
 | loop.sp | the loop of the stability bench, broken at VFB, .op and .ac at three loads and two VINs | CROSSOVER, ROUT, LINE_SLOPE |
 | pass.sp | ldo_bias, ldo_buf and ldo_pass with the CS gate at VIN, .op at three VINs | PASS_LIMIT, PASS_ON |
 | pgdiv.sp | ldo_pgcmp with the comparator off, VOUT at 1.2 V, 4 us | TAP_RATIO |
-| wakeup.sp | the whole macro with its sequencer in d_cosim, as the wake-up bench | the transistors' wake-up time |
+| benches/wakeup.sp | the wake-up bench itself, at 5 mA: the whole macro with its sequencer in d_cosim | the transistors' wake-up time, as the bench prints it |
 
 It then runs the model in Icarus with those parameters (EN at 1 us, 5 mA, VIN at the corner's supply),
-measures both wake-up times as the wake-up bench defines them (EN rising to VOUT within 2% of 1.200 V for
-good, PGOOD high at the end), and prints `wakeup_error_pct`. Any failed run, missing file or figure stops
+measures its wake-up time as the wake-up bench defines it (EN rising to VOUT within 2% of 1.200 V for
+good, PGOOD high at the end), takes the transistors' from the wake-up bench's own figure, and prints
+`wakeup_error_pct`. Any failed run, missing file or figure stops
 it with an error and no figure.
 
 | corner | model, us | transistors, us | error, % | run time, s |
