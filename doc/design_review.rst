@@ -92,9 +92,8 @@ First review
      - medium
      - Only measured nodes are saved; runs go in parallel, one ngspice thread each.
      - CI's total time is printed by CI and given under the README's results table: 20 to 25 min
-       before the model's bench, the flow and two more planted faults came in, 33 min 26 s and
-       27 min 1 s in two runs since on the same sources, so at times above the 30 minutes that CI
-       aims at. The runs keep all eight cores busy (244 min of run time
+       before the model's bench, the flow and two more planted faults came in, 24 min 6 s to
+       33 min 26 s in four runs since, so at times above the 30 minutes that CI aims at. The runs keep all eight cores busy (244 min of run time
        in 31 min in the first such run), and a whole-circuit run beside seven others takes about twice its time alone.
        Open: the regulation bench's 60 mismatch runs are half of the run time.
    * - R10

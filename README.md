@@ -76,7 +76,7 @@ named under it; do not edit it by hand.
 | pgood_drop | at most 5 | 4.4907 | us | ss_cold | schematic | met |
 | iq | at most 150 | 107.66 | uA | tt iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
 | bias_startup | at most 3 | 1.0559 | us | ff_cold | schematic | met |
-| model_wakeup | at most 15 | 3.7437 | % | ff_cold | model against the schematic, ldo_ota and ldo_scnet extracted | met |
+| model_wakeup | at most 15 | 3.7439 | % | ff_cold | model against the schematic, ldo_ota and ldo_scnet extracted | met |
 | sequencer_bench | at most 0 | 0 |  | tt | RTL with the model, Icarus | met |
 | sequencer_reset | at most 0 | 0 |  | tt | RTL, Icarus | met |
 | flow_setup_slack | at least 0 | 19.947 | ns | tt | routed on sky130_fd_sc_hd | met |
@@ -99,7 +99,7 @@ named under it; do not edit it by hand.
 | wakeup_crowbar | at most 0.5 | 0.15981 | mA | ff_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_pass_off | at most 0.4 | 0.34093 | V | ff_hot iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
 
-Made by `.ci/run` (which calls `make test`) on a fresh clone at commit 8951e4d, 2026-12-25 20:25 UTC; CI's total time was 27 min 1 s.
+Made by `.ci/run` (which calls `make test`) on a fresh clone at commit 092c3d3, 2026-12-25 21:29 UTC; CI's total time was 24 min 6 s.
 
 <!-- end of results -->
 
