@@ -4,37 +4,38 @@
 // rate, within its current limit and below VIN less its on-resistance drop. The set point is the SC
 // divider's staircase target, stepped on each falling CLK edge, less the loop's DC drop at the load.
 module ldo_model #(
-    // Defaults are the plan's design values; the parameter run passes the values measured at a corner.
+    // Defaults are the design's values and hand estimates; the parameter run passes the values measured
+    // at a corner.
     parameter real STEP = 10.0e-9,              // integration step, s
     parameter real VREF = 0.6,                  // chip reference, V
     parameter real COUT = 100.0e-12,            // output decoupling, F (specification)
-    parameter real BIAS_START = 3.0e-6,         // plan: bias up within 3 us of bias_en
-    parameter real STAIR_RATIO = 2.0 / 3.0,     // plan: Ctop / (Ctop + C1), 0.6 pF / 0.9 pF
-    parameter real STAIR_RATIO_VOUT_HELD = 2.0 / 3.0,  // plan: (Ctop + Cbot) / (Ctop + Cbot + C1 + C2), 1.2 / 1.8 pF
-    parameter real GAIN_ERROR = 1.0,            // plan: C1 = C2, so the end point is 2 x VREF
+    parameter real BIAS_START = 3.0e-6,         // bias_startup row's bound, 3 us from bias_en
+    parameter real STAIR_RATIO = 2.0 / 3.0,     // design value: Ctop / (Ctop + C1), 4 / 6 MIM units
+    parameter real STAIR_RATIO_VOUT_HELD = 2.0 / 3.0,  // design value: (Ctop + Cbot) / (Ctop + Cbot + C1 + C2), 8 / 12 units
+    parameter real GAIN_ERROR = 1.0,            // design value: C1 = C2, so the end point is 2 x VREF
 
     // main loop at three loads, interpolated in ln(load)
     parameter real LOAD_LIGHT = 50.0e-6,        // A
     parameter real LOAD_MID = 0.5e-3,
     parameter real LOAD_HEAVY = 5.0e-3,
-    parameter real CROSSOVER_LIGHT = 200.0e3,   // plan: f_u = beta gm1 / (2 pi Cc), 0.5 x 10 uS / (2 pi 4 pF)
+    parameter real CROSSOVER_LIGHT = 200.0e3,   // hand estimate: f_u = beta gm1 / (2 pi Cc), 0.5 x 10 uS / (2 pi 4 pF)
     parameter real CROSSOVER_MID = 200.0e3,     // Hz
     parameter real CROSSOVER_HEAVY = 200.0e3,
-    parameter real ROUT_LIGHT = 0.4,            // plan: finite loop gain costs 2 mV at 5 mA
+    parameter real ROUT_LIGHT = 0.4,            // error budget: 2 mV of finite-gain error at 5 mA
     parameter real ROUT_MID = 0.4,              // ohm
     parameter real ROUT_HEAVY = 0.4,
-    parameter real LINE_SLOPE = 0.01,           // plan: 40 dB of supply rejection, V/V
+    parameter real LINE_SLOPE = 0.01,           // rejection budget: 40 dB at DC, V/V
     parameter real VIN_MEASURED = 1.8,          // VIN at which ROUT was taken, V
 
     // pass device with its gate at the buffer's floor, at VIN = 1.62, 1.80 and 1.98 V
-    parameter real PASS_LIMIT_LOW = 16.8e-3,    // plan: 1.4 uA/um at |VGS| 1.0 V, |VDS| 0.4 V, times 12000 um, A
+    parameter real PASS_LIMIT_LOW = 16.8e-3,    // hand estimate: 1.4 uA/um at |VGS| 1.0 V, |VDS| 0.4 V, times 12000 um, A
     parameter real PASS_LIMIT_MID = 16.8e-3,
     parameter real PASS_LIMIT_HIGH = 16.8e-3,
-    parameter real PASS_ON_LOW = 24.0,          // plan: the same point, 0.4 V / 16.8 mA, ohm
+    parameter real PASS_ON_LOW = 24.0,          // hand estimate: the same point, 0.4 V / 16.8 mA, ohm
     parameter real PASS_ON_MID = 24.0,
     parameter real PASS_ON_HIGH = 24.0,
 
-    parameter real TAP_RATIO = 0.6 / 1.104      // plan: PGOOD trips at 92% of 1.200 V
+    parameter real TAP_RATIO = 0.6 / 1.104      // design value: tap at 25 of 46 segments, trip at 92% of 1.200 V
 ) (
     input  logic       en,      // macro EN (asynchronous reset of the sequencer)
     input  logic       clk,     // 1 MHz CLK

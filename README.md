@@ -155,7 +155,7 @@ It instantiates the sequencer's RTL unchanged, so the steps, the EN reset and th
 real logic. The analog part is a few equations in one 10 ns process: the bias start time, the SC
 divider's staircase, the main loop as a first-order lag at its crossover with its load-dependent output
 resistance, the pass device's current limit and dropout, and the PGOOD comparator's trip point.
-model/README.md gives the equations and the parameters. Its defaults are the plan's design values. The
+model/README.md gives the equations and the parameters. Its defaults are design values and hand estimates. The
 sign-off's model bench measures them at each corner from block simulations of the cells (the drawn
 leaves extracted), runs the model with them in Icarus Verilog, runs the whole macro's wake-up at the same
 corner and 5 mA, and prints the difference in wake-up time (row model_wakeup). `make model-records` runs

@@ -49,11 +49,13 @@ than the transistors at ss_cold (22.37 against 19.06 us); with both ratios it is
 
 ## Parameters
 
-Defaults are the plan's design values, so that the model can be used before any simulation. The
-parameter run passes the values it measures at a corner. The tt column is from
+Defaults are the design's values (the capacitor ratios, the PGOOD tap), the bias start-up row's bound,
+hand estimates (the crossover, the pass device's limit and on-resistance) and budgets (the loop's DC
+error, the line rejection), so that the model can be used before any simulation. The parameter run
+passes the values it measures at a corner. The tt column is from
 `signoff sim signoff/ldo.toml model --corner tt` (schematic, with ldo_ota and ldo_scnet extracted).
 
-| parameter | meaning | default (plan) | tt |
+| parameter | meaning | default | tt |
 |---|---|---|---|
 | BIAS_START | bias_en to both bias currents within 10% | 3 us | 0.89 us |
 | STAIR_RATIO | staircase ratio with VFB held at VREF | 2/3 | 0.668 |
