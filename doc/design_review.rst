@@ -266,8 +266,10 @@ transient start-up from a forced state. Its findings:
      - medium (a figure that could pass unseen)
      - The bench now reads a phase above +180 degrees at a crossover as that angle less 360 degrees; a
        phase below -180 degrees still reads as a negative margin.
-     - stability bench at ss_hot (see the design notes' entry for the run). A bench test on a known
-       transfer function was not written; it stays listed.
+     - stability bench at ss_hot (see the design notes' entry for the run), and a unit test of the
+       bench's reading lines on transfer functions with margins worked by hand (two poles, three poles
+       past -180 degrees, a high-pass break whose phase rises through +180 degrees at a 28 dB peak, a
+       break with no crossover and one with garbled data), in `make test-scripts`.
    * - M5
      - At 50 uA the compensation loop crosses only 2.40 to 2.59 times above the main loop at tt, ss_hot
        and ff_cold, where the plan asks for 3; the margin goal of 54 degrees is missed at ff_hot, 50 uA
