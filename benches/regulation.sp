@@ -22,15 +22,16 @@ save v(vout) v(pgood) v(xdut.pg) v(xdut.xbuf.cso) v(xdut.xbuf.css) v(xdut.xbuf.f
 save @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * VOUT is read over the last clock period of a run that has settled: it moved less than 2% of 1.2 V
-* within that period and less than 1 mV from its average five periods earlier. The run pauses at 30 us;
-* where VOUT has not settled by then (at ss, -40 C and 5 mA the main loop crosses near 25 kHz and VOUT
-* creeps up by 10 mV from 30 to 45 us) it goes on to 50 us and is judged there, and otherwise no figure
+* within that period and less than 1 mV from its average five periods earlier. The run pauses at 30 us
+* and every 5 us after, and VOUT is judged at the first pause where it has settled (35 us at ss, -40 C
+* and 5 mA, where the main loop crosses near 25 kHz); not settled by 50 us, no figure. Steps of 50 ns
+* at most.
 stop when time > 30u
-tran 5n 50u
+tran 5n 50u 0 50n
 let tend = 30u
 let settled = 0
 let pass = 0
-while pass < 2
+while pass < 5
 * no figures from a run that stopped early: ngspice's measures read a window past its end as 0
   let t_last = time[length(time) - 1]
   if t_last < tend - 1n
@@ -52,12 +53,13 @@ while pass < 2
   let drift_mv = abs(vout_avg - vout_early)*1e3
   if pgood_end > vdd/2 & vout_pp_mv < 24 & drift_mv < 1
     let settled = 1
-    let pass = 2
+    let pass = 5
   else
-    if pass = 0
+    if tend < 50u - 1n
       delete all
+      let tend = tend + 5u
+      stop when time > $&tend
       resume
-      let tend = 50u
     end
     let pass = pass + 1
   end
