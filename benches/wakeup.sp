@@ -19,12 +19,12 @@ Cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(en) v(pgood) v(xdut.loop_en) i(vin)
-* The run pauses at 30 us. Where VOUT is not yet within 2% of 1.200 V for the last 3 clocks with
-* PGOOD high (at ss, -40 C and 5 mA the main loop crosses near 25 kHz and VOUT enters the band near
-* 28 us), it goes on to 40 us, so that a late wake-up is judged and not left without a figure
-stop when time > 30u
-tran 5n 40u
-let tend = 30u
+* The run pauses at 25 us. Where VOUT is not yet within 2% of 1.200 V for the last 3 clocks with
+* PGOOD high, it goes on to 40 us, so that a late wake-up is judged and not left without a figure.
+* Steps of 20 ns at most: 50 ns moved the overshoot by 0.6 mV.
+stop when time > 25u
+tran 5n 40u 0 20n
+let tend = 25u
 let early_out = abs(v(vout) - 1.2) gt 0.024
 let early_tout = vecmax(time*early_out)
 let early_pg = v(pgood)[length(time) - 1]
