@@ -1,6 +1,7 @@
 * pgood: PGOOD comparator with the sequencer; VOUT from a bench source
-* A slow fall of VOUT gives the trip point; two fast drops, one 10 ns after a rising CLK edge and one
-* 10 ns after a falling edge (a decision just missed), give the time from 1.06 V to PGOOD low.
+* Two fast drops, one 10 ns after a rising CLK edge and one 10 ns after a falling edge (a decision just
+* missed), give the time from 1.06 V to PGOOD low; a slow fall of VOUT after them gives the trip point,
+* and the run stops at the comparator's first low decision on it.
 .model ldo_seq_model d_cosim simulation="$ROOT/build/seq/ldo_seq.so"
 .include "$ROOT/cells/ldo_logic.spice"
 .csparam vdd={vdd}
@@ -15,11 +16,13 @@ Vclk clk_n 0 PWL(0 {vdd} 1n {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd}) r=1n
 Xen en_n 0 0 vin vin en sky130_fd_sc_hd__inv_2
 Xclk clk_n 0 0 vin vin clk sky130_fd_sc_hd__inv_2
 
-* VOUT: 1.2 V; 1.15 V at 13 us, then down at 2 mV/us to 1.06 V at 58 us; 1.2 V again from 60 us;
-* drop to 1.0 V in 2 ns at 70.51 us (10 ns after a rising CLK edge), back at 80 us;
-* drop again at 85.01 us (10 ns after a falling edge, the comparator's decision just missed)
-Vout vout_src 0 PWL(0 1.2 12u 1.2 13u 1.15 58u 1.06 60u 1.2
-+ 70.51u 1.2 70.512u 1.0 80u 1.0 80.002u 1.2 85.01u 1.2 85.012u 1.0)
+* VOUT: 1.2 V; drop to 1.0 V in 2 ns at 10.51 us (10 ns after a rising CLK edge), back at 18 us;
+* drop again at 21.01 us (10 ns after a falling edge), back at 29 us; then 1.15 V at 33 us, 1.13 V at
+* 35 us and down at 2 mV/us through the row's band to 1.076 V at 62 us, 1.06 V at 64 us. Each decision
+* in the band sees the level of a 2 mV/us fall from 1.15 V; a trip outside it is read on the faster
+* segments.
+Vout vout_src 0 PWL(0 1.2 10.51u 1.2 10.512u 1.0 18u 1.0 18.002u 1.2 21.01u 1.2 21.012u 1.0
++ 29u 1.0 29.002u 1.2 32u 1.2 33u 1.15 35u 1.13 62u 1.076 64u 1.06)
 Rout vout_src vout 1
 
 * the comparator and the sequencer, as in the macro
@@ -30,43 +33,52 @@ Cw_vref vref 0 50f
 
 .control
 set num_threads=1
-save v(vout) v(cmp) v(pgood) v(clk) v(xdut.tap)
-tran 2n 92u 0 20n
+save v(vout) v(cmp) v(pgood) v(xdut.tap)
+let half = vdd/2
+stop when time > 33u when v(cmp) < $&half
+tran 2n 64u 0 50n
+* on for 0.2 us past the stop, so that the trip's measures read inside the run
+let t_stop = time[length(time) - 1]
+if t_stop < 64u - 1n
+  delete all
+  let t_more = t_stop + 200n
+  stop when time > $&t_more
+  resume
+end
 * no figures from a run that stopped early: ngspice's measures read a window past its end as 0
 let t_last = time[length(time) - 1]
-if t_last < 92u - 1n
-  echo "run ended at $&t_last s, before 92u: no figures"
+if t_last < 33u
+  echo "run ended at $&t_last s, before 33 us: no figures"
   quit
 end
-let half = vdd/2
 
-* divider tap over the clock period before the slow fall, VOUT at 1.2 V: 25/46 of it, 0.652 V, on a
+* divider tap over the clock period before the first drop, VOUT at 1.2 V: 25/46 of it, 0.652 V, on a
 * sane operating point; hundreds of volts on a false one
-meas tran tap_v avg v(xdut.tap) from=11u to=12u
+meas tran tap_v avg v(xdut.tap) from=9u to=10u
 echo "tap_v = $&tap_v"
 
-* PGOOD high before the slow fall, else nothing is measured
-meas tran pg_a find v(pgood) at=12u
+* PGOOD high before the slow fall, else nothing is measured; the first low decision after 33 us (the
+* latch output's first fall) before the fall's end
+meas tran pg_a find v(pgood) at=32u
 if pg_a > half
-* first low decision after 13 us: the latch output's first fall
-  meas tran t_trip when v(cmp)=$&half fall=1 td=13u
-  if t_trip < 58u
+  meas tran t_trip when v(cmp)=$&half fall=1 td=33u
+  if t_trip < 64u
     meas tran vout_trip find v(vout) at=$&t_trip
     echo "trip_v = $&vout_trip"
   end
 end
 
 * fast drops: PGOOD high before each, 1.06 V crossing to PGOOD falling
-meas tran pg_b find v(pgood) at=70.5u
-meas tran pg_c find v(pgood) at=85u
+meas tran pg_b find v(pgood) at=10.5u
+meas tran pg_c find v(pgood) at=21u
 if pg_b > half & pg_c > half
-  meas tran t106_1 when v(vout)=1.06 fall=1 td=70u
-  meas tran tlow_1 when v(pgood)=$&half fall=1 td=70u
-  meas tran t106_2 when v(vout)=1.06 fall=1 td=85u
-  meas tran tlow_2 when v(pgood)=$&half fall=1 td=85u
+  meas tran t106_1 when v(vout)=1.06 fall=1 td=10u
+  meas tran tlow_1 when v(pgood)=$&half fall=1 td=10u
+  meas tran t106_2 when v(vout)=1.06 fall=1 td=21u
+  meas tran tlow_2 when v(pgood)=$&half fall=1 td=21u
   let t_low1_us = (tlow_1 - t106_1)*1e6
   let t_low2_us = (tlow_2 - t106_2)*1e6
-  if tlow_1 < 80u & tlow_2 < 92u
+  if tlow_1 < 18u & tlow_2 < 29u
     let t_low_us = max(t_low1_us, t_low2_us)
     echo "t_low_us = $&t_low_us"
     echo "t_low1_us = $&t_low1_us"
