@@ -24,7 +24,8 @@ Cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(pgood)
-tran 5n 42u
+* steps of 50 ns at most
+tran 5n 42u 0 50n
 * no figures from a run that stopped early: ngspice's measures read a window past its end as 0
 let t_last = time[length(time) - 1]
 if t_last < 42u - 1n

@@ -21,7 +21,7 @@ Cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(pgood) v(xdut.xota.x3)
-tran 5n 65u
+tran 5n 65u 0 20n
 * no figures from a run that stopped early: ngspice's measures read a window past its end as 0
 let t_last = time[length(time) - 1]
 if t_last < 65u - 1n

@@ -19,23 +19,24 @@ Cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(pgood)
-tran 5n 50u
+* steps of 20 ns at most: the peak-to-peak moved by 0.02 mV from 5 ns
+tran 5n 40u 0 20n
 * no figures from a run that stopped early: ngspice's measures read a window past its end as 0
 let t_last = time[length(time) - 1]
-if t_last < 50u - 1n
-  echo "run ended at $&t_last s, before 50u: no figures"
+if t_last < 40u - 1n
+  echo "run ended at $&t_last s, before 40u: no figures"
   quit
 end
 let half = vdd/2
 
-* five clock periods, 45 to 50 us, with PGOOD high throughout. At ss, -40 C and 5 mA VOUT still
-* creeps up by millivolts a period at 30 us (the main loop crosses at about 25 kHz there), so the
-* window starts late, and the figure stands only where the first and last periods' averages differ by
-* less than 0.5 mV: a drift is not ripple
-let window = (time ge 45u)*(time le 50u)
+* five clock periods, 35 to 40 us, with PGOOD high throughout. VOUT settles last at ss, -40 C and
+* 5 mA (the main loop crosses at about 25 kHz there), within 0.1 mV of its final value from 35 us,
+* and the figure stands only where the first and last periods' averages differ by less than 0.5 mV:
+* a drift is not ripple
+let window = (time ge 35u)*(time le 40u)
 let pg_min = vecmin(v(pgood) + 10*(1 - window))
-meas tran vfirst avg v(vout) from=45u to=46u
-meas tran vlast avg v(vout) from=49u to=50u
+meas tran vfirst avg v(vout) from=35u to=36u
+meas tran vlast avg v(vout) from=39u to=40u
 let drift_mv = abs(vlast - vfirst)*1e3
 echo "drift_mv = $&drift_mv"
 if pg_min > half & drift_mv < 0.5
