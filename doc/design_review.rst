@@ -90,12 +90,103 @@ First review
    * - R9
      - About 110 whole-circuit transients at 1.5 to 3 min each miss CI's 30 minutes.
      - medium
-     - Only measured nodes are saved; runs go in parallel, one ngspice thread each.
+     - Only measured nodes are saved; runs go in parallel, one ngspice thread each. The long benches'
+       windows end where their measures have what they need, and their steps are limited to 20 or
+       50 ns where that moves no figure: the regulation bench judges VOUT at the first settled pause
+       from 30 us on (35 us at ss_cold, 5 mA, was 50), the wake-up pauses at 25 us, the ripple window
+       is 35 to 40 us, and the PGOOD bench runs its fast drops first and stops at the trip on its
+       slow fall (design notes, "CI time: over 30 minutes with the long benches' windows").
      - CI's total time is printed by CI and given under the README's results table: 20 to 25 min
        before the model's bench, the flow and two more planted faults came in, 24 min 6 s to
        33 min 26 s in four runs since, so at times above the 30 minutes that CI aims at. The runs keep all eight cores busy (244 min of run time
        in 31 min in the first such run), and a whole-circuit run beside seven others takes about twice its time alone.
-       Open: the regulation bench's 60 mismatch runs are half of the run time.
+       Each bench timed alone at its slowest corner (one job, `signoff sim`, figures before and after
+       in the design notes), times the runs of a whole sign-off:
+
+       .. list-table::
+          :header-rows: 1
+
+          * - bench
+            - runs
+            - s a run, before
+            - CPU min, before
+            - s a run, after
+            - CPU min, after
+          * - regulation
+            - 70
+            - 93
+            - 108.4
+            - 65
+            - 75.8
+          * - wakeup
+            - 30
+            - 72
+            - 36.2
+            - 50
+            - 25.2
+          * - pgood
+            - 35
+            - 54
+            - 31.5
+            - 30
+            - 17.3
+          * - load_step
+            - 5
+            - 163
+            - 13.6
+            - 147
+            - 12.2
+          * - modes
+            - 5
+            - 136
+            - 11.3
+            - 136
+            - 11.3
+          * - ripple
+            - 5
+            - 118
+            - 9.8
+            - 79
+            - 6.6
+          * - line_step
+            - 5
+            - 103
+            - 8.6
+            - 85
+            - 7.1
+          * - model
+            - 5
+            - 87
+            - 7.2
+            - 63
+            - 5.2
+          * - stability, psrr, bias_start
+            - 30
+            - 5
+            - 2.6
+            - 5
+            - 2.6
+          * - iq, powerdown, logic, flow
+            - 4
+            - 40
+            - 2.7
+            - 40
+            - 2.7
+          * - faults (pgood, wake-up, logic)
+            - 12
+            - 54
+            - 10.7
+            - 32
+            - 6.4
+          * - all
+            - 206
+            -
+            - 243
+            -
+            - 172
+
+       That is about 30 min on 8 cores before and 22 min after, estimated; no whole sign-off run has
+       been made on the new benches yet.
    * - R10
      - The pass device's off-leakage at ff, 125 C, 1.98 V may reach 2 to 10 uA against the 5 uA stretch
        row.

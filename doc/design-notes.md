@@ -590,3 +590,76 @@ the slow ramp with EN low up to 0.824 V at ss_cold and 0.657 V at ff_cold, highe
 (0.738 and 0.577 V), since the buffers that the flow adds at EN and PGOOD stop restoring levels below
 about 0.8 V. The gate-level wake-up has not been rerun with the pull-down.
 
+
+## CI time: over 30 minutes with the long benches' windows
+
+CI took 24 to 35.6 minutes on an idle machine, against the 30 minutes that it aims at, and more benches
+are coming. Each bench was timed once alone (`signoff sim` with one job, on a machine shared with other
+jobs, schematic with the drawn leaves extracted, no mismatch) at its slowest corner, and at tt and at the
+corners of its mismatch rows where those differ. Multiplied by the runs that a whole sign-off makes, the
+work came to about 243 CPU minutes, 30 minutes on 8 cores, as CI measured. The regulation bench's 60
+mismatch runs were 93 of those minutes: at ss_cold, 5 mA its nominal run and every seed went on to 50 us.
+
+ngspice spends its time at the clock edges: at ss_cold, 5 mA the regulation deck takes about 300 steps
+a microsecond with 27% of them rejected, and a step limit above 50 ns saves nothing more (69 s for 30 us
+at the default 5 ns, 57 s at 50 ns, 60 s at 100 ns, with VOUT within 0.01 mV). So the cuts are in the
+windows, and in the step limit where it moves no figure:
+
+- Regulation: the run pauses at 30 us and every 5 us after, and VOUT is judged at the first pause where
+  it has settled by the bench's unchanged test; steps of 50 ns at most. At ss_cold, 5 mA VOUT has
+  settled to within 0.12 mV of its final value at 35 us (a probe of the deck's period averages to
+  60 us), so the run ends there: VOUT 1.19295 V at 50 us before, 1.1931 V at 35 us now, cs_headroom
+  -69.531 to -69.555 mV, follower_headroom 590.84 to 590.83 mV, 124 to 75 s. At tt VOUT is 1.1947 V
+  (5 mA) and 1.1984 V (50 uA) before and after, 76 to 60 s and 68 to 58 s. At ff_hot, 50 uA, the other
+  run that went on to 50 us, 1.2055 V both, 120 to 67 s. Three seeds at ss_cold, 5 mA give 1.18466,
+  1.19023 and 1.18972 V before and 1.18480, 1.19022 and 1.18991 V now (the second settled by 30 us
+  in both), four runs on two cores in 248 s before and 144 s now.
+- Wake-up: the run pauses at 25 us instead of 30 and goes on to 40 us as before where VOUT is not yet
+  within 2% for 3 clocks; steps of 20 ns at most. At ss_cold, 5 mA t_settle_us 19.058 to 19.056, VOUT
+  at PGOOD 1.1379 to 1.1380 V, 76 to 56 s; at tt, 5 mA 16.538 us both, 69 to 50 s; at ff_hot, 50 uA
+  (the overshoot's worst) peak 1.2340 to 1.2341 V, t_settle_us 17.734 to 17.722, VOUT before loop_en
+  0.34093 V both, 67 to 45 s. The ten seeds at ff_hot, 50 uA give 1.2147 to 1.2551 V (sample 10), where
+  the last sign-off run gave 1.2549 V at sample 10. At 5 mA the highest VOUT is the settled level, which
+  still creeps up after 25 us: 1.1937 to 1.1928 V at ss_cold and 1.1952 to 1.1947 V at tt, far from the
+  overshoot's worst. With 50 ns steps the peak at ff_hot, 50 uA read 1.2346 V, so the wake-up keeps 20 ns.
+  The model bench runs this deck at 5 mA: at ss_cold wakeup_error_pct 1.0877 to 1.0989, 87 to 63 s.
+- Ripple: the five periods are taken from 35 to 40 us instead of 45 to 50, with the same drift test,
+  and steps of 20 ns at most: ss_cold 1.4349 to 1.5334 mV (VOUT's last 0.09 mV of settling falls in the
+  window), ss_hot, the worst, 2.0428 to 2.0505 mV, tt 1.7359 to 1.7568 mV; 124 to 87 s and 117 to 74 s.
+- Line step, steps of 50 ns at most: ss_cold 420.57 to 420.64 mV, tt 186.85 to 186.86 mV; 104 to 87 s
+  and 103 to 83 s.
+- Load step, steps of 20 ns at most: ss_cold 947.91 to 948.06 mV (light step 1155.1 mV both), tt 650.81
+  to 651.44 mV and 4.891 to 4.873 us, light step 1154.4 to 1154.5 mV and 5.610 to 5.593 us; 168 to 153 s
+  and 158 to 140 s.
+- PGOOD: the two fast drops come first and the slow fall last, the fall runs at 10 mV/us outside the
+  row's band (1.15 to 1.13 V and 1.076 to 1.06 V) and at 2 mV/us through it, so that every decision in
+  the band sees the same VOUT as before, and the run stops 0.2 us after the comparator's first low
+  decision on the fall; steps of 50 ns at most. The trip point and the drop time are unchanged at all
+  five corners (1.1019, 1.102, 1.1019, 1.102 and 1.104 V; 4.4904 to 4.4907 us), and four seeds at tt
+  give the same values (1.098 to 1.110 V, sigma 5.886 mV); 54 to 29 s.
+
+The planted faults are still caught, on the same rows: the PGOOD tap slip reads 1.1398 V at tt and
+1.1396 V at ss_cold against at most 1.128 (pgood bench on a patched copy), and the Ctop unit slip 20.11 us
+at tt and 23.14 us at ss_cold against at most 20 (wake-up bench on a patched copy with its layout
+redrawn; the ss_cold run goes on to 40 us).
+
+| bench | runs | s a run, before | CPU min, before | s a run, after | CPU min, after |
+|---|---|---|---|---|---|
+| regulation | 70 | 93 | 108.4 | 65 | 75.8 |
+| wakeup | 30 | 72 | 36.2 | 50 | 25.2 |
+| pgood | 35 | 54 | 31.5 | 30 | 17.3 |
+| load_step | 5 | 163 | 13.6 | 147 | 12.2 |
+| modes | 5 | 136 | 11.3 | 136 | 11.3 |
+| ripple | 5 | 118 | 9.8 | 79 | 6.6 |
+| line_step | 5 | 103 | 8.6 | 85 | 7.1 |
+| model | 5 | 87 | 7.2 | 63 | 5.2 |
+| stability, psrr, bias_start | 30 | 5 | 2.6 | 5 | 2.6 |
+| iq, powerdown, logic, flow | 4 | 40 | 2.7 | 40 | 2.7 |
+| faults (pgood, wake-up, logic) | 12 | 54 | 10.7 | 32 | 6.4 |
+| all | 206 | | 243 | | 172 |
+
+Runs of the whole sign-off of the macro's configuration (mismatch seeds and the faults' reruns
+included); seconds from the single runs named above, the corners not timed taken at the ratio of the
+timed ones. On 8 cores that is about 30 minutes before and 22 minutes after, plus a minute for the build,
+the drawn core's configuration (25 s on one core) and the unit tests. A whole sign-off run has not been
+made on these changes.
