@@ -325,8 +325,8 @@ transient start-up from a forced state. Its findings:
      - fix in the design
      - test and result
    * - M1
-     - At ss, -40 C, 1.62 V the amplifier's tail is in triode at every load (vds of 74 mV in magnitude against 92 mV of
-       vdsat): the pair needs 0.95 V of VSG against 1.02 V of VIN - VREF. The tail runs 17% below its
+     - At ss, -40 C, 1.62 V the amplifier's tail is in triode at every load (vds of 74 mV in magnitude
+       against 92 mV of vdsat): the pair needs 0.95 V of VSG against 1.02 V of VIN - VREF. The tail runs 17% below its
        bias and passes 0.40 of VIN's ripple to its node. The earlier W/L 4/8 pair was the same.
      - high (adds to the supply rejection at ss_cold)
      - Not fixed. It shares its corner with M2 and M3.
