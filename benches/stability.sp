@@ -5,7 +5,8 @@
 * may stay below 0 dB at every frequency, where they close no loop; they are reported as such. Phase is
 * continuous from 100 Hz and is not folded downwards, so a loop that passes -180 degrees before it
 * crosses 0 dB reads a negative margin. A phase above +180 degrees at the crossover (a high-pass break
-* whose phase rose through +180 at a gain peak) is the same angle less 360 degrees, and is read so.
+* whose phase rose through +180 at a gain peak) is the same angle less 360 degrees, and is read so. The
+* margin is the phase's distance from +-180 degrees, so a crossover at +150 degrees reads 30, not 330.
 .include "$ROOT/benches/ac_loop.spice"
 
 Vin vin 0 {vdd}
@@ -98,8 +99,8 @@ if fc_vfb > 0 & fc_cs > 0 & cc_ok > 0 & tg_ok > 0 & abs(vout_dc - 1.2) < 0.036
   let phase_vfb = phase_vfb - 360*(phase_vfb gt 180)
   meas ac phase_cs find ph_cs at=fc_cs
   let phase_cs = phase_cs - 360*(phase_cs gt 180)
-  let pm_vfb_deg = 180 + phase_vfb
-  let pm_cs_deg = 180 + phase_cs
+  let pm_vfb_deg = 180 - abs(phase_vfb)
+  let pm_cs_deg = 180 - abs(phase_cs)
   let pm_deg = min(pm_vfb_deg, pm_cs_deg)
   let fc_vfb_khz = fc_vfb/1e3
   let fc_cs_khz = fc_cs/1e3
@@ -110,7 +111,7 @@ if fc_vfb > 0 & fc_cs > 0 & cc_ok > 0 & tg_ok > 0 & abs(vout_dc - 1.2) < 0.036
   if fc_cc > 0
     meas ac phase_cc find ph_cc at=fc_cc
     let phase_cc = phase_cc - 360*(phase_cc gt 180)
-    let pm_cc_deg = 180 + phase_cc
+    let pm_cc_deg = 180 - abs(phase_cc)
     let pm_deg = min(pm_deg, pm_cc_deg)
     let fc_cc_khz = fc_cc/1e3
     echo "pm_cc_deg = $&pm_cc_deg"
@@ -119,7 +120,7 @@ if fc_vfb > 0 & fc_cs > 0 & cc_ok > 0 & tg_ok > 0 & abs(vout_dc - 1.2) < 0.036
   if fc_tg > 0
     meas ac phase_tg find ph_tg at=fc_tg
     let phase_tg = phase_tg - 360*(phase_tg gt 180)
-    let pm_tg_deg = 180 + phase_tg
+    let pm_tg_deg = 180 - abs(phase_tg)
     let pm_deg = min(pm_deg, pm_tg_deg)
     let fc_tg_khz = fc_tg/1e3
     echo "pm_tg_deg = $&pm_tg_deg"

@@ -104,6 +104,14 @@ class KnownMargins(unittest.TestCase):
         self.assertMargin(figures, "vfb", 90.57, 999.95)
         self.assertAlmostEqual(pm, 62.16, delta=0.2)
 
+    def test_phase_between_0_and_180_reads_its_distance_from_180(self):
+        # 5 (s/w1) / ((1 - s/(5 w0) + s^2/w0^2)(1 + s/wp)^2), 1, 5 and 20 MHz: |T| = 1 at 33.53 MHz, where
+        # the phase is +149.88 degrees, 30.12 degrees from the critical point (180 + phase would read 330)
+        pm, figures = margin("positive_phase")
+        self.assertAlmostEqual(figures["tg_peak_db"], 41.41, delta=0.05)
+        self.assertMargin(figures, "tg", 30.12, 33531)
+        self.assertAlmostEqual(pm, 30.12, delta=0.2)
+
     def test_phase_below_minus_180_stays_negative(self):
         # 1000 / ((1 + s/w1)(1 + s/w2)^2), 1 kHz and 100 kHz: |T| = 1 at 200 kHz, where the phase is
         # -atan(200) - 2 atan(2) = -89.71 - 126.87 = -216.58 degrees
