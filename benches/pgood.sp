@@ -26,7 +26,7 @@ Vout vout_src 0 PWL(0 1.2 10.51u 1.2 10.512u 1.0 18u 1.0 18.002u 1.2 21.01u 1.2 
 Rout vout_src vout 1
 
 * the comparator and the sequencer, as in the macro
-Xlogic vin 0 en clk cmp bias_en pre loop_en sc_run cmp_en pgood det_en det_tie ldo_logic
+Xlogic vin 0 en clk cmp bias_en pre loop_en sc_run cmp_en pgood ldo_logic
 Xdut vin 0 vout vref clk cmp_en cmp ldo_pgcmp
 Xpg pgood 0 0 vin vin pgood_n sky130_fd_sc_hd__inv_2
 Cw_vref vref 0 50f

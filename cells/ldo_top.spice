@@ -1,7 +1,7 @@
 * ldo_top: the nowell-rail 1.2 V LDO macro
 .subckt ldo_top VIN VSS VOUT VREF CLK EN PGOOD
 * sequencer
-Xlogic VIN VSS EN CLK CMP BIAS_EN PRE LOOP_EN SC_RUN CMP_EN PGOOD DET_EN DET_TIE ldo_logic
+Xlogic VIN VSS EN CLK CMP BIAS_EN PRE LOOP_EN SC_RUN CMP_EN PGOOD ldo_logic
 
 * bias and clock phases
 Xbias VIN VSS BIAS_EN VBN VBP ldo_bias

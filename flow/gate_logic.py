@@ -8,15 +8,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from figures import FlowError, read  # noqa: E402
 
-
-# d_cosim's vectors, msb first: in = {cmp, en, clk},
-# out = {det_free, det_en, bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}
+# d_cosim's vectors, msb first: in = {cmp, en, clk}, out = {bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}
 INPUTS = {"in[0]": "CLK", "in[1]": "EN", "in[2]": "CMP"}
-OUTPUTS = [("out[7]", "DET_TIE"), ("out[6]", "DET_EN"), ("out[5]", "BIAS_EN"), ("out[4]", "PRE"),
-           ("out[3]", "LOOP_EN"), ("out[2]", "SC_RUN"), ("out[1]", "CMP_EN"), ("out[0]", "PGOOD")]
-PORTS = "VIN VSS EN CLK CMP BIAS_EN PRE LOOP_EN SC_RUN CMP_EN PGOOD DET_EN DET_TIE"
-# outputs that leave the sequencer inverted: pre_n into PRE, det_free into DET_TIE
-INVERTED = {"PRE": "pre_a", "DET_TIE": "det_tie_a"}
+OUTPUTS = [("out[5]", "BIAS_EN"), ("out[4]", "PRE"), ("out[3]", "LOOP_EN"),
+           ("out[2]", "SC_RUN"), ("out[1]", "CMP_EN"), ("out[0]", "PGOOD")]
+PORTS = "VIN VSS EN CLK CMP BIAS_EN PRE LOOP_EN SC_RUN CMP_EN PGOOD"
 SUPPLIES = {"VPWR": "VIN", "VPB": "VIN", "VGND": "VSS", "VNB": "VSS"}
 
 # conb_1's two poly resistors: the kit's ngspice models have no res_generic_po, so each is written as a
@@ -149,13 +145,11 @@ def ldo_logic(verilog_text, spef_text, spice_text, source="6_final.v"):
         if caps[net] > 0:
             lines.append(f"Cw_{safe(net)} {node(net)} VSS {caps[net] * 1e15:.4g}f")
 
-    lines += ["", "* PRE and DET_TIE leave inverted"]
+    lines += ["", "* PRE leaves inverted",
+              f"Xpre_n {node('out[4]')} VSS VSS VIN VIN pre_a sky130_fd_sc_hd__inv_1",
+              "", "* kit buffers on VIN at every output, as with d_cosim"]
     for port, pin in OUTPUTS:
-        if pin in INVERTED:
-            lines.append(f"X{pin.lower()}_n {node(port)} VSS VSS VIN VIN {INVERTED[pin]} sky130_fd_sc_hd__inv_1")
-    lines += ["", "* kit buffers on VIN at every output, as with d_cosim"]
-    for port, pin in OUTPUTS:
-        driver = INVERTED.get(pin, node(port))
+        driver = "pre_a" if pin == "PRE" else node(port)
         lines.append(f"X{pin.lower()} {driver} VSS VSS VIN VIN {pin} sky130_fd_sc_hd__buf_2")
     lines += [".ends", ""]
     return "\n".join(lines)

@@ -44,7 +44,7 @@ module ldo_model #(
     output real        vout,    // V
     output logic       pgood,
     output logic       cmp,     // the PGOOD comparator's held decision, high = VOUT above the trip
-    output logic [7:0] steps    // the sequencer's out vector {det_free, det_en, bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}
+    output logic [5:0] steps    // the sequencer's out vector {bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}
 );
     timeunit 1ns;
     timeprecision 1ps;

@@ -3,19 +3,16 @@
 // sequencer starts the bias for two clocks (BIAS), lets the OTA settle with VFB still tied to VREF for two
 // more (PRE), and then closes the loop and runs the SC divider (RUN). In RUN, PGOOD sets on the first
 // rising edge that samples a high comparator decision and clears on the edge that samples the fourth low
-// one in a row; the decision is held from the falling edge, so it needs no synchroniser. The spike
-// detectors are enabled on the edge that first sets PGOOD and stay so until EN falls; their coupling
-// nodes are freed from their replicas one clock later.
+// one in a row; the decision is held from the falling edge, so it needs no synchroniser.
 //
 // One input and one output vector, as d_cosim maps XSPICE ports onto them msb first:
 //   in  = {cmp, en, clk}
-//   out = {det_free, det_en, bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}
+//   out = {bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}
 // PRE leaves inverted so that every output is 0 in reset: d_cosim holds its outputs at 0 until its
-// first evaluation, so the operating point then sees OFF; ldo_logic inverts pre_n at its port, and
-// det_free into DET_TIE.
+// first evaluation, so the operating point then sees OFF; ldo_logic inverts pre_n at its port.
 module ldo_seq (
     input  logic [2:0] in,
-    output logic [7:0] out
+    output logic [5:0] out
 );
     logic clk, en, cmp;
     assign {cmp, en, clk} = in;
@@ -26,8 +23,6 @@ module ldo_seq (
     logic       run;          // RUN step
     logic [1:0] lows;         // consecutive low decisions, holds at 3
     logic       pgood;
-    logic       det_en;       // spike detectors on
-    logic       det_free;     // their coupling nodes released
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
@@ -37,8 +32,6 @@ module ldo_seq (
             run     <= 1'b0;
             lows    <= 2'd0;
             pgood   <= 1'b0;
-            det_en   <= 1'b0;
-            det_free <= 1'b0;
         end else begin
             en_meta <= 1'b1;
             en_sync <= en_meta;
@@ -46,20 +39,18 @@ module ldo_seq (
             if (en_sync && clocks == 2'd3) run <= 1'b1;
             if (run) begin
                 if (cmp) begin
-                    lows   <= 2'd0;
-                    pgood  <= 1'b1;
-                    det_en <= 1'b1;
+                    lows  <= 2'd0;
+                    pgood <= 1'b1;
                 end else if (lows == 2'd3) begin
                     pgood <= 1'b0;  // fourth low in a row
                 end else begin
                     lows <= lows + 2'd1;
                 end
             end
-            if (det_en) det_free <= 1'b1;
         end
     end
 
     // The comparator starts with PRE (clocks[1]) so that it has settled 2.5 clocks before RUN's first
     // decision; one that still settled at that decision could set PGOOD falsely for four clocks.
-    assign out = {det_free, det_en, en_sync, run, run, run, clocks[1], pgood};
+    assign out = {en_sync, run, run, run, clocks[1], pgood};
 endmodule

@@ -4,8 +4,8 @@ module ldo_seq_reset_tb;
     logic       clk = 1'b0;
     logic       en  = 1'bx;
     logic       cmp = 1'bx;
-    logic [7:0] out;
-    logic [7:0] unknown_bits = '0;
+    logic [5:0] out;
+    logic [5:0] unknown_bits = '0;
     logic       checking = 1'b0;
     integer     seed = 1207;
     realtime    en_rise = 0;
@@ -18,8 +18,8 @@ module ldo_seq_reset_tb;
     always @(negedge clk)
         cmp <= (!en || $realtime - en_rise < 7000) ? 1'bx : $random(seed);
 
-    function automatic logic [7:0] unknown(input logic [7:0] value);
-        for (int i = 0; i < 8; i++) unknown[i] = value[i] !== 1'b0 && value[i] !== 1'b1;
+    function automatic logic [5:0] unknown(input logic [5:0] value);
+        for (int i = 0; i < 6; i++) unknown[i] = value[i] !== 1'b0 && value[i] !== 1'b1;
     endfunction
 
     always @(out, clk) if (checking) unknown_bits = unknown_bits | unknown(out);
@@ -37,7 +37,7 @@ module ldo_seq_reset_tb;
         end
         #3000;
         $display("unknown_outputs = %0d", $countones(unknown_bits));
-        if (unknown_bits != 0) $display("unknown outputs, bits %b of {det_free, det_en, bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}", unknown_bits);
+        if (unknown_bits != 0) $display("unknown outputs, bits %b of {bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}", unknown_bits);
         $finish(0);
     end
 endmodule

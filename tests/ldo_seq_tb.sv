@@ -4,12 +4,12 @@
 // EN pulses shorter than a clock.
 `timescale 1ns / 1ps
 module ldo_seq_tb;
-    // steps = {det_free, det_en, bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}
-    localparam logic [7:0] OFF  = 8'b00000000;
-    localparam logic [7:0] BIAS = 8'b00100000;
-    localparam logic [7:0] PRE  = 8'b00100010;
-    localparam logic [7:0] RUN  = 8'b00111110;
-    localparam logic [7:0] GOOD = 8'b11111111;
+    // steps = {bias_en, pre_n, loop_en, sc_run, cmp_en, pgood}
+    localparam logic [5:0] OFF  = 6'b000000;
+    localparam logic [5:0] BIAS = 6'b100000;
+    localparam logic [5:0] PRE  = 6'b100010;
+    localparam logic [5:0] RUN  = 6'b111110;
+    localparam logic [5:0] GOOD = 6'b111111;
 
     // PGOOD limits: trip window, the level it must never stay high below, and for how long
     localparam real TRIP_LOW   = 1.080;
@@ -28,7 +28,7 @@ module ldo_seq_tb;
     real        vout;
     logic       pgood;
     logic       cmp;
-    logic [7:0] steps;
+    logic [5:0] steps;
     int         failures = 0;
 
     ldo_model dut (.en(en), .clk(clk), .vin(vin), .iload(iload), .vout(vout), .pgood(pgood), .cmp(cmp),
@@ -41,20 +41,18 @@ module ldo_seq_tb;
         $display("FAIL at %t: %s (steps %b, VOUT %.4f V)", $realtime, what, steps, vout);
     endtask
 
-    task automatic expect_steps(input string what, input logic [7:0] expected);
+    task automatic expect_steps(input string what, input logic [5:0] expected);
         if (steps !== expected) fail($sformatf("%s: steps = %b, expected %b", what, steps, expected));
     endtask
 
     // one rising edge, checked 1 ns after it
-    task automatic edge_expect(input string what, input logic [7:0] expected);
+    task automatic edge_expect(input string what, input logic [5:0] expected);
         @(posedge clk) #1 expect_steps(what, expected);
     endtask
 
-    // reference of the decision filter and of the detectors' enable
+    // reference of the decision filter
     int   lows = 0;
     logic pgood_ref = 1'b0;
-    logic det_en_ref = 1'b0;
-    logic det_free_ref = 1'b0;
     int   decisions = 0;
     int   low_decisions = 0;
 
@@ -76,29 +74,20 @@ module ldo_seq_tb;
         if (!en) begin
             lows = 0;
             pgood_ref = 1'b0;
-            det_en_ref = 1'b0;
-            det_free_ref = 1'b0;
-        end else begin
-            det_free_ref = det_en_ref;
-            if (steps[3]) begin
-                if (cmp) begin
-                    lows = 0;
-                    pgood_ref = 1'b1;
-                    det_en_ref = 1'b1;
-                end else begin
-                    lows++;
-                    if (lows >= 4) pgood_ref = 1'b0;
-                end
+        end else if (steps[3]) begin
+            if (cmp) begin
+                lows = 0;
+                pgood_ref = 1'b1;
+            end else begin
+                lows++;
+                if (lows >= 4) pgood_ref = 1'b0;
             end
         end
     end
 
-    always @(posedge clk) #1 begin
+    always @(posedge clk) #1
         if (en && pgood !== pgood_ref)
             fail($sformatf("PGOOD %b after %0d low decisions in a row, expected %b", pgood, lows, pgood_ref));
-        if (en && steps[7:6] !== {det_free_ref, det_en_ref})
-            fail($sformatf("detectors {free, on} = %b, expected %b", steps[7:6], {det_free_ref, det_en_ref}));
-    end
 
     // PGOOD never high once VOUT has been below 1.06 V for 5 us; VOUT never above 1.26 V
     realtime t_below = -1.0;

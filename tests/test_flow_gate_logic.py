@@ -61,24 +61,16 @@ class GateLogic(unittest.TestCase):
 
     def test_ports_keep_d_cosim_s_vector_order(self):
         lines = self.netlist()
-        self.assertEqual(lines[2], ".subckt ldo_logic VIN VSS EN CLK CMP BIAS_EN PRE LOOP_EN SC_RUN CMP_EN PGOOD "
-                                   "DET_EN DET_TIE")
+        self.assertEqual(lines[2], ".subckt ldo_logic VIN VSS EN CLK CMP BIAS_EN PRE LOOP_EN SC_RUN CMP_EN PGOOD")
         self.assertIn("Xbias_en n_out_5_ VSS VSS VIN VIN BIAS_EN sky130_fd_sc_hd__buf_2", lines)
         self.assertIn("Xpgood n_out_0_ VSS VSS VIN VIN PGOOD sky130_fd_sc_hd__buf_2", lines)
         self.assertIn("Xcmp_en n_out_1_ VSS VSS VIN VIN CMP_EN sky130_fd_sc_hd__buf_2", lines)
-        self.assertIn("Xdet_en n_out_6_ VSS VSS VIN VIN DET_EN sky130_fd_sc_hd__buf_2", lines)
 
     def test_pre_is_inverted_once(self):
         lines = self.netlist()
         self.assertIn("Xpre_n n_out_4_ VSS VSS VIN VIN pre_a sky130_fd_sc_hd__inv_1", lines)
         self.assertIn("Xpre pre_a VSS VSS VIN VIN PRE sky130_fd_sc_hd__buf_2", lines)
         self.assertEqual(sum("pre_a" in line for line in lines), 2)
-
-    def test_det_tie_is_inverted_once(self):
-        lines = self.netlist()
-        self.assertIn("Xdet_tie_n n_out_7_ VSS VSS VIN VIN det_tie_a sky130_fd_sc_hd__inv_1", lines)
-        self.assertIn("Xdet_tie det_tie_a VSS VSS VIN VIN DET_TIE sky130_fd_sc_hd__buf_2", lines)
-        self.assertEqual(sum("det_tie_a" in line for line in lines), 2)
 
     def test_wire_capacitance_in_femtofarads(self):
         lines = self.netlist()

@@ -1,7 +1,7 @@
 module ldo_seq (in,
     out);
  input [2:0] in;
- output [7:0] out;
+ output [5:0] out;
 
  wire en_meta;
  wire net1;
@@ -31,8 +31,4 @@ module ldo_seq (in,
     .X(out[4]));
  sky130_fd_sc_hd__buf_2 output9 (.A(en_meta),
     .X(out[5]));
- sky130_fd_sc_hd__buf_2 output10 (.A(\lows[0] ),
-    .X(out[6]));
- sky130_fd_sc_hd__buf_2 output11 (.A(\lows[0] ),
-    .X(out[7]));
 endmodule

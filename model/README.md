@@ -15,7 +15,7 @@ fixed 10 ns step. It runs in Icarus Verilog (`iverilog -g2012`) and is lint clea
 | vout | output | real | V |
 | pgood | output | logic | PGOOD |
 | cmp | output | logic | the PGOOD comparator's held decision, high while VOUT is above the trip point |
-| steps | output | logic [7:0] | the sequencer's outputs {det_free, det_en, bias_en, pre_n, loop_en, sc_run, cmp_en, pgood} |
+| steps | output | logic [5:0] | the sequencer's outputs {bias_en, pre_n, loop_en, sc_run, cmp_en, pgood} |
 
 ## Equations
 
