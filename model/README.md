@@ -129,9 +129,7 @@ hence the 0 V while PGOOD was high.
 ## Limits
 
 - The load current feeds straight through to the pass device, so a load step moves VOUT only where it
-  exceeds the current limit. The load and line steps of the specification are not modelled, and neither
-  are the spike detectors: their enable (det_en, det_free) comes out of the real sequencer in `steps`,
-  but it acts on nothing in the model.
+  exceeds the current limit. The load and line steps of the specification are not modelled.
 - The amplifier's state is not modelled, so neither is its wind-up, and after an overload the model
   understates the overshoot by far. In a probe of the wake-up deck at tt (schematic with the drawn leaves
   extracted, outside CI) with 200 mA from 40 to 60 us, VOUT rose to 1.790 V (VIN) as the overload ended
