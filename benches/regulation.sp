@@ -20,6 +20,7 @@ Cload vout 0 100p
 set num_threads=1
 save v(vout) v(pgood) v(xdut.pg) v(xdut.xbuf.cso) v(xdut.xbuf.css) v(xdut.xbuf.fd)
 save @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(vin) v(xdut.xota.tail) @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[vdsat]
 
 * VOUT is read over the last clock period of a run that has settled: it moved less than 2% of 1.2 V
 * within that period and less than 1 mV from its average five periods earlier. The run pauses at 30 us
@@ -78,6 +79,13 @@ meas tran fol_vsd avg fol_vsd_t from=$&ta to=$&tend
 meas tran fol_vdsat avg @m.xdut.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=$&ta to=$&tend
 let cs_headroom_mv = 1e3*(cs_vds - abs(cs_vdsat))
 let follower_headroom_mv = 1e3*(fol_vsd - abs(fol_vdsat))
+* The amplifier's tail: its vsd, less the vdsat of the bias diode that it mirrors. Both have 4 um by
+* 2 um fingers on VBP from VIN, so their vdsat is the same; the drawn amplifier's extracted devices
+* carry no names to read it from.
+let tail_vsd_t = v(vin) - v(xdut.xota.tail)
+meas tran tail_vsd avg tail_vsd_t from=$&ta to=$&tend
+meas tran tail_vdsat avg @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[vdsat] from=$&ta to=$&tend
+let tail_headroom_mv = 1e3*(tail_vsd - abs(tail_vdsat))
 
 if settled > 0
   echo "vout = $&vout_avg"
@@ -85,6 +93,7 @@ if settled > 0
   echo "cso_v = $&cso_avg"
   echo "cs_headroom_mv = $&cs_headroom_mv"
   echo "follower_headroom_mv = $&follower_headroom_mv"
+  echo "tail_headroom_mv = $&tail_headroom_mv"
 end
 .endc
 .end

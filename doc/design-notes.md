@@ -663,3 +663,78 @@ included); seconds from the single runs named above, the corners not timed taken
 timed ones. On 8 cores that is about 30 minutes before and 22 minutes after, plus a minute for the build,
 the drawn core's configuration (25 s on one core) and the unit tests. A whole sign-off run has not been
 made on these changes.
+
+## The loop's third plan: a first integrated cut, not in the design
+The third plan (spike detectors on PG with a hand-over into the amplifier's output, the copy at the pass
+device's VSD, the headroom at ss_cold, the compensation moved with them) was built in two halves and put
+together once, outside the project's main line. Neither half is in the design: together they broke rows
+that the present cells meet, and what is left to mend is a change of the loop's entry at wake-up and of
+the detectors' lead, each to be reviewed before it is sized. The cells are unchanged. All figures below
+are from `signoff sim` of the project's benches on scratch copies (2026-12-26); "schematic" means every
+block as schematic, "extracted" the two drawn leaves from their extraction.
+
+The circuits, in short:
+- ldo_spike, a new block. Each detector (dip on a PMOS, rise on an NMOS) couples VOUT through 3 pF of MIM
+  into a wide sensor in weak inversion, biased through 6 Mohm of res_xhigh_po from a replica at a
+  sixteenth of a bias unit, so that it rests at 0.5 to 1 uA. A threshold of 1.25 bias units makes a dead
+  zone in current (25 to 40 mV of dip, 35 to 55 mV of rise), and a 1:10 mirror puts the excess onto PG.
+  A share of it (6:10 and 10:10, limited to 12 bias units) goes into the amplifier's output as the
+  hand-over. While DET_TIE is high each coupling node is held by a follower of its replica, stiff both
+  ways. The detector loop's lead is 5 pF from VOUT switched onto PG by an lvt transmission gate while a
+  detector passes about 5 uA, with a minimum on-time of about 1 us. The sequencer gave two more outputs:
+  DET_EN on the edge that first sets PGOOD, DET_TIE low one clock later.
+- The copy (200 um, gate on PG) with its drain on a common-gate lvt PMOS whose gate is a replica level of
+  VOUT less a VSG, filtered by 0.5 Mohm and 10 pF, so that its VSD matches the pass device's; its current
+  folded by an NMOS and a PMOS mirror (gain 0.75) to source into CSO. CS device 80 um with 20 kohm. Pair
+  W/L 24/12, tail 3 uA, Cc 6 pF, and 130 pF at the amplifier's output (120 pF behind 0.54 kohm, a lead
+  near 2.5 MHz, and 10 pF direct). ldo_ota was redrawn for it and its core sign-off passed.
+
+What each half gave:
+
+| figure (row) | cells in the design (last CI) | the copy and compensation, extracted | with the detectors too, schematic |
+|---|---|---|---|
+| psrr_10k at 5 mA, dB (35) | 1.0 ss_cold, 21.8 to 26.8 elsewhere | 26.8 ss_cold, 44.7 to 62.1 elsewhere | not run |
+| cs_headroom at ss_cold, mV (30) | -69.5 | +59.2 | not run |
+| tail's headroom at ss_cold, mV (30) | in triode | +129 | not run |
+| worst phase margin, deg (45) | 49.56 | 47.0 (ss_cold, 200 uA) | detector loop at its working point 0.3 to 34 from 50 uA to 1 mA |
+| iq at tt, uA (150) | 107.7 | 75.1 | 75.1 |
+| load step 0.5 to 5 mA, mV / us (300 / 3) | 651 / 4.89 tt, up to 1108 at ss_hot | not run | 159 / 2.06 tt, 176 / 2.30 ss_hot, 147 / 2.03 ff_hot, no figure at ss_cold |
+| load step 50 uA to 5 mA, mV / us (300 / 3) | 1154 / 5.61 tt | not run | 180 / 3.02 tt, 201 / 4.11 ss_hot, 177 / 6.08 ff_hot |
+| wake-up peak at ss_cold, 50 uA, V (1.26) | 1.199 | 1.521 | 1.568 |
+| wake-up at ss_cold, 0.5 mA | peak 1.333 V | peak 1.595 V, PGOOD at 0.184 V | VOUT stays at 0.80 V, no regulation |
+| wake-up at ff_hot, 50 uA | peak 1.234 V, 17.7 us | VOUT 1.316 V at 40 us, no figure | VOUT 1.338 V at 40 us, no figure |
+
+The load steps show what the plan promised: the dip falls from 651 to 159 mV at tt, within the 240 mV
+budget at the three corners run, and the main step settles within 3 us there. The supply rejection rises
+to 45 to 62 dB at four corners, and the headroom rows are met. Three faults stop it:
+
+- The wake-up. The loop comes in with the CS stage's output slewing from VIN while the amplifier's
+  output, now 130 pF on a 3 uA tail (23 mV/us against 67 mV/us before), hardly moves; the pass device
+  then switches on late and hard, and VOUT rings at about 2 MHz (design review, C1). No fixed size of the
+  preset served: a preset diode a quarter of the CS device's width woke every load at ss_cold and
+  ff_cold within 1.2012 to 1.2030 V but overshot to 1.617 V at ss_hot, 50 uA and 1.923 V at ff_hot,
+  2 mA; at 40 and 80 um it overshot at ss_cold, 0.5 mA (1.588 and 1.597 V). The current that the preset
+  must set rises at cold while the bias unit falls, so the preset must track the pass device's
+  threshold (a replica VSG across a resistor matched to the CS load, for example). Not built.
+- With the detectors, a wake-up that rings frees the detectors during a swing, and at ss_cold, 0.5 mA
+  their hand-over, stronger than the 3 uA tail, then holds VOUT near 0.1 to 0.8 V: a second stable state.
+  The detectors must be freed only once PGOOD has stayed high for some clocks (six in a probe with
+  changed RTL outside the project), and their hand-over must not outweigh the amplifier.
+- The detector loop at its working point (about 20 uA onto PG, the follower off) keeps 0.3 to 34
+  degrees from 50 uA to 1 mA at every corner but ff_hot, 50 uA (52 to 73 degrees at 5 mA; a probe of
+  the stability bench's two working-point breaks, schematic): the 5 pF lead's zero
+  lies above that loop's crossover, and about 40 pF would be needed by hand (20 pF made it worse). The
+  plan's lead into the mirror's input has the wrong sign with one mirror, and with a second mirror it is
+  worth only about 20 degrees.
+
+Also found on the way: at ss_cold, 0.5 mA the cells in the design overshoot at wake-up to 1.333 V (wakeup
+bench, extracted), so the project now has rows for the wake-up at 0.5 and 2 mA (wakeup_overshoot_midload,
+pgood_wakeup_midload) beside the locked 50 uA and 5 mA, and a row for the amplifier's tail (tail_headroom,
+the second plan's review M1). The kit's model check rejects ldo_bias's XM1 (nfet, W = 6 um, 3 fingers,
+L = 2) at tt, ss and ff in a bare ngspice run ("Pclm not positive"); the sign-off runs with that check
+off, so the device simulates in an unphysical bin. It is listed.
+
+These are the third plan's first recorded attempt at the load-step, supply-rejection and headroom rows;
+the attempts of the earlier plans are in the notes above. The next step is a reviewed change of the
+loop's entry (a tracking preset of CSO or PG), a later release of the detectors with a hand-over bounded
+by the amplifier's own current, and a detector lead that holds 45 degrees at light load.
