@@ -402,3 +402,120 @@ degrees); the copy's local loop under a closed-loop kick at ss_hot, 5 mA; one op
 forced starting states (a DC search at ss_cold, 5 mA and ff_hot, 50 uA, not a transient start-up); the
 follower's headroom; the ranges of CSO (0.08 to 1.89 V) and of the amplifier's output (0.52 to 1.12 V);
 the wake-up at ss_hot, 5 mA (16.7 us).
+
+Review of the third plan (N)
+----------------------------
+
+The third plan (spike detectors on PG with a hand-over into the amplifier's output, the copy at the pass
+device's VSD, the headroom at ss_cold) was read against the specification with figures from its own
+probes. Its findings, and what became of them in the first cut of that plan (design notes, "The loop's
+third plan: a first integrated cut, not in the design"). That cut is not in the design, so no row of
+the sign-off covers these findings yet; the figures below come from its probes and bench runs on scratch
+copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 31
+
+   * - #
+     - failing case
+     - severity
+     - fix in the design
+     - test and result
+   * - N1
+     - The matched copy, a wider CS device and a pair of lower VSG each raise the compensation loop's
+       gain at the middle loads; the matched copy alone left 34 degrees at ss_cold, 200 uA.
+     - high
+     - In the cut: the rise was 11 to 22 dB, not the plan's 1 to 3.3. A lead behind the amplifier's
+       output capacitor (120 pF behind 0.54 kohm, 10 pF direct, 130 pF in all), Cc 6 pF and a fold
+       gain of 0.75 held it. Not in the design.
+     - stability bench, 25 points, extracted: 47.0 degrees worst (ss_cold, 200 uA) in the cut. The
+       design's own margin is unchanged (phase_margin row).
+   * - N2
+     - An active detector overrides the follower, and its loop through the bare PG has 10 to 28
+       degrees without a lead.
+     - high
+     - In the cut: the plan's lead into the mirror has the wrong sign, so a 5 pF capacitor from VOUT was
+       switched onto PG while a detector is active. It gives 52 to 73 degrees at 5 mA but 0.3 to 34
+       degrees from 50 uA to 1 mA, where its zero lies above the crossover. Not solved.
+     - stability bench's breaks at the detectors' working point (in the cut only): open. Listed under
+       the load-step rows.
+   * - N3
+     - Detectors enabled at PGOOD start with their coupling nodes far from bias, so the first step
+       after a wake-up sees no detector.
+     - high
+     - In the cut: each coupling node held by a follower of its replica, stiff both ways, until one
+       clock after the enable; 0.1 to 16.6 mV from the replicas at the first edge.
+     - load-step bench's print of the offsets at the first edge (in the cut only).
+   * - N4
+     - The rise detector cannot catch the overshoot after an overload.
+     - medium (outside the load range)
+     - Kept as its own item; the cells are unchanged since its last record.
+     - listed (overload recovery).
+   * - N5
+     - A hand-over fed from the detectors puts their rest current into the amplifier's output, an
+       offset of 13 to 20 nA a millivolt.
+     - high
+     - In the cut: at most 0.62 nA into the amplifier's output and 0.83 nA onto PG at rest (ff_hot),
+       from the cell's operating point.
+     - in the cut only; the regulation bench's print of that current was not run there.
+
+Review of the third plan's first cut (C)
+----------------------------------------
+
+The two halves of the cut were put together and read by a reviewer with no part in them, with the
+project's benches on the schematic at single corners and a waveform probe at ss_cold, 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 31
+
+   * - #
+     - failing case
+     - severity
+     - fix in the design
+     - test and result
+   * - C1
+     - Wake-up at ss_cold, 0.5 mA: the loop comes in with the CS stage's output slewing from VIN, the
+       pass device switches on late and hard, and VOUT rings; 1.546 V with a PGOOD at 0.684 V in the
+       cut. The cells in the design overshoot there too, to 1.330 V.
+     - high
+     - No fixed preset served every corner in the cut (design notes). A preset that tracks the pass
+       device's threshold is to be reviewed. New rows for the middle loads.
+     - wakeup bench at 0.5 and 2 mA, rows wakeup_overshoot_midload (1.330 V at ss_cold, 0.5 mA; open
+       and listed) and pgood_wakeup_midload (met).
+   * - C2
+     - The first step at ss_cold found the dip detector's coupling node 308 mV off its replica: the tie
+       pulled one way only, and the wake-up's ringing pumped the node.
+     - high
+     - Ties through followers of the replicas (see N3), in the cut.
+     - in the cut only.
+   * - C3
+     - The detectors' lead switch chattered at about 12 MHz, and its open plate rose above VIN.
+     - medium
+     - A minimum on-time of about 1 us and the open plate held at VIN while tied, in the cut.
+     - in the cut only (clock-stop and load-step probes).
+   * - C4
+     - The hand-over, sized for a 60 pF amplifier output, drove 150 pF: the steps settled in 4.3 to 7
+       us.
+     - high
+     - Hand-over scaled to 12 bias units for 130 pF in the cut; the light step still took 3.0 to 6.1
+       us.
+     - load-step bench in the cut; rows load_step_settle and load_step_light_settle open and listed.
+   * - C5
+     - Phase margin of the integrated cut 35.2 to 43.4 degrees at tt and ss_hot.
+     - high
+     - Met in the cut after N1's changes (47.0 degrees worst).
+     - stability bench in the cut.
+   * - C6
+     - Supply rejection at ss_cold 26 dB.
+     - high
+     - Not met in the cut (26.8 dB; 30.0 dB with a 160 um CS device on the schematic, margins not
+       checked).
+     - psrr bench; row psrr_10k open and listed.
+   * - C7
+     - A 1 um by 16 um PMOS source in the cut was rejected by the kit's model check, which the
+       sign-off's runs skip; ldo_bias's XM1 in the design is rejected the same way.
+     - low
+     - Series units in the cut. ldo_bias's XM1 is listed.
+     - a bare ngspice run of the device (Pclm not positive at tt); listed.
