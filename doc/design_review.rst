@@ -329,8 +329,10 @@ transient start-up from a forced state. Its findings:
        against 92 mV of vdsat): the pair needs 0.95 V of VSG against 1.02 V of VIN - VREF. The tail runs 17% below its
        bias and passes 0.40 of VIN's ripple to its node. The earlier W/L 4/8 pair was the same.
      - high (adds to the supply rejection at ss_cold)
-     - Not fixed. It shares its corner with M2 and M3.
-     - operating-point probe at ss_cold; no row. Listed among the open items.
+     - Not fixed. It shares its corner with M2 and M3. The third plan's first cut, which is not in
+       the design, met it with a W/L 2 pair on a 3 uA tail (+129 mV).
+     - regulation bench prints the tail's headroom: row tail_headroom, -14.8 mV at ss_cold, 5 mA. Open
+       and listed.
    * - M2
      - Supply rejection at 10 kHz, 5 mA: VIN's ripple is amplified at ss_cold (-9.9 dB), and the other
        corners miss the row by 8.5 to 12.8 dB. With the main loop opened, PG follows only 0.555 of VIN
@@ -356,7 +358,9 @@ transient start-up from a forced state. Its findings:
        360 degrees to the crossover. A closed-loop kick showed the loop stable, with 64 degrees.
      - medium (a figure that could pass unseen)
      - The bench now reads a phase above +180 degrees at a crossover as that angle less 360 degrees; a
-       phase below -180 degrees still reads as a negative margin.
+       phase below -180 degrees still reads as a negative margin. A crossover between 0 and +180 degrees
+       read above 180 degrees; the margin is now the phase's distance from 180 degrees (a test case
+       crosses at +149.88 degrees and reads 30.12).
      - stability bench at ss_hot (see the design notes' entry for the run), and a unit test of the
        bench's reading lines on transfer functions with margins worked by hand (two poles, three poles
        past -180 degrees, a high-pass break whose phase rises through +180 degrees at a 28 dB peak, a
