@@ -62,28 +62,28 @@ named under it; do not edit it by hand.
 | row | limit | worst | unit | where | netlist | status |
 |---|---|---|---|---|---|---|
 | vout_typical | at least 1.188, at most 1.212 | 1.1947 | V | tt iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
-| vout_corners | at least 1.164, at most 1.236 | 1.1929 | V | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
+| vout_corners | at least 1.164, at most 1.236 | 1.1931 | V | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | vout_mismatch | at least 1.164, at most 1.236 | 1.1805 | V | ss_hot iload=0.005 sample 22 | schematic, ldo_ota and ldo_scnet extracted | met |
-| load_step_dv | at most 300 | 1107.6 | mV | ss_hot | schematic, ldo_ota and ldo_scnet extracted | pending |
+| load_step_dv | at most 300 | 1107.9 | mV | ss_hot | schematic, ldo_ota and ldo_scnet extracted | pending |
 | load_step_settle | at most 3 |  | us | no figure at ss_cold | - | pending |
 | phase_margin | at least 45 | 49.556 | deg | ss_cold iload=0.0002 | schematic, ldo_ota and ldo_scnet extracted | met |
 | psrr_10k | at least 35 | 1.0169 | dB | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | pending |
-| clock_ripple | at most 5 | 2.0428 | mV | ss_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
-| wakeup_time | at most 20 | 19.058 | us | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
-| wakeup_overshoot | at most 1.26 | 1.234 | V | ff_hot iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
-| pgood_wakeup | at least 1.08 | 1.1379 | V | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
+| clock_ripple | at most 5 | 2.0505 | mV | ss_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
+| wakeup_time | at most 20 | 19.056 | us | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
+| wakeup_overshoot | at most 1.26 | 1.2341 | V | ff_hot iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
+| pgood_wakeup | at least 1.08 | 1.138 | V | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | pgood_threshold | at least 1.08, at most 1.128 | 1.1019 | V | ss_cold | schematic | met |
 | pgood_drop | at most 5 | 4.4907 | us | ss_cold | schematic | met |
 | iq | at most 150 | 107.66 | uA | tt iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
 | bias_startup | at most 3 | 1.0559 | us | ff_cold | schematic | met |
-| model_wakeup | at most 15 | 3.7439 | % | ff_cold | model against the schematic, ldo_ota and ldo_scnet extracted | met |
+| model_wakeup | at most 15 | 3.7456 | % | ff_cold | model against the schematic, ldo_ota and ldo_scnet extracted | met |
 | sequencer_bench | at most 0 | 0 |  | tt | RTL with the model, Icarus | met |
 | sequencer_reset | at most 0 | 0 |  | tt | RTL, Icarus | met |
 | flow_setup_slack | at least 0 | 19.947 | ns | tt | routed on sky130_fd_sc_hd | met |
 | flow_hold_slack | at least 0 | 0.1604 | ns | tt | routed on sky130_fd_sc_hd | met |
 | flow_violations | at most 0 | 0 |  | tt | routed on sky130_fd_sc_hd | met |
 | powerdown_current | at most 5 | 51.079 | uA | ff_hot | schematic, ldo_ota and ldo_scnet extracted | missed (stretch row) |
-| line_step | at most 30 | 420.57 | mV | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | missed (stretch row) |
+| line_step | at most 30 | 420.64 | mV | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | missed (stretch row) |
 | load_step_light_dv | at most 300 |  | mV | no figure at ff_hot, ss_hot | - | pending |
 | load_step_light_settle | at most 3 |  | us | no figure at ff_hot, ss_cold, ss_hot | - | pending |
 | modes_toggle_overshoot | at most 1.26 | 1.2394 | V | ff_hot | schematic, ldo_ota and ldo_scnet extracted | met |
@@ -91,15 +91,18 @@ named under it; do not edit it by hand.
 | modes_ramp_overshoot | at most 1.26 | 1.2352 | V | ff_hot | schematic, ldo_ota and ldo_scnet extracted | met |
 | modes_ramp_settle | at most 20 | 17.725 | us | ff_hot | schematic, ldo_ota and ldo_scnet extracted | met |
 | modes_ramp_pgood_low | at most 0 | 0 |  | tt | schematic, ldo_ota and ldo_scnet extracted | met |
-| wakeup_overshoot_seeds | at most 1.26 | 1.2549 | V | ff_hot iload=5e-05 sample 10 | schematic, ldo_ota and ldo_scnet extracted | met |
-| pgood_threshold_seeds | at least 1.08, at most 1.128 | 1.092 | V | tt sample 24 | schematic | met |
-| pgood_threshold_sigma | at most 0.008 | 0.0055661 | V | tt, sigma of 30 samples | schematic | met |
-| cs_headroom | at least 30 | -69.531 | mV | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | pending |
-| follower_headroom | at least 30 | 590.84 | mV | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
+| wakeup_overshoot_seeds | at most 1.26 | 1.2551 | V | ff_hot iload=5e-05 sample 10 | schematic, ldo_ota and ldo_scnet extracted | met |
+| wakeup_overshoot_midload | at most 1.26 | 1.3301 | V | ss_cold iload=0.0005 | schematic, ldo_ota and ldo_scnet extracted | pending |
+| pgood_wakeup_midload | at least 1.08 | 1.1346 | V | ff_hot iload=0.002 | schematic, ldo_ota and ldo_scnet extracted | met |
+| pgood_threshold_seeds | at least 1.08, at most 1.128 | 1.092 | V | tt sample 9 | schematic | met |
+| pgood_threshold_sigma | at most 0.008 | 0.0057056 | V | tt, sigma of 30 samples | schematic | met |
+| cs_headroom | at least 30 | -69.555 | mV | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | pending |
+| tail_headroom | at least 30 | -14.842 | mV | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | pending |
+| follower_headroom | at least 30 | 590.83 | mV | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_crowbar | at most 0.5 | 0.15981 | mA | ff_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_pass_off | at most 0.4 | 0.34093 | V | ff_hot iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
 
-Made by `.ci/run` (which calls `make test`) on a fresh clone at commit 092c3d3, 2026-12-25 21:29 UTC; CI's total time was 24 min 6 s.
+Made by `.ci/run` (which calls `make test`) on a fresh clone at commit f44f810, 2026-12-26 04:18 UTC; CI's total time was 24 min 15 s.
 
 <!-- end of results -->
 

@@ -661,8 +661,11 @@ redrawn; the ss_cold run goes on to 40 us).
 Runs of the whole sign-off of the macro's configuration (mismatch seeds and the faults' reruns
 included); seconds from the single runs named above, the corners not timed taken at the ratio of the
 timed ones. On 8 cores that is about 30 minutes before and 22 minutes after, plus a minute for the build,
-the drawn core's configuration (25 s on one core) and the unit tests. A whole sign-off run has not been
-made on these changes.
+the drawn core's configuration (25 s on one core) and the unit tests. The first whole sign-off run on these changes (CI on a fresh
+clone at f44f810, 2026-12-26, with the wake-up bench at two more loads for the new rows) took 24 min 15 s.
+Its figures agree with the single runs above, but for the 30 PGOOD seeds at tt: the new fall moves some
+seeds' trip by a decision, so the spread is 5.706 mV against 5.566 mV before and the worst, 1.092 V, falls
+on sample 9 instead of 24 (rows pgood_threshold_seeds and pgood_threshold_sigma, met).
 
 ## The loop's third plan: a first integrated cut, not in the design
 The third plan (spike detectors on PG with a hand-over into the amplifier's output, the copy at the pass
