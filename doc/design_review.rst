@@ -98,8 +98,9 @@ First review
        slow fall (design notes, "CI time: over 30 minutes with the long benches' windows").
      - CI's total time is printed by CI and given under the README's results table: 20 to 25 min
        before the model's bench, the flow and two more planted faults came in, 24 min 6 s to
-       33 min 26 s in four runs since, so at times above the 30 minutes that CI aims at. The runs keep all eight cores busy (244 min of run time
-       in 31 min in the first such run), and a whole-circuit run beside seven others takes about twice its time alone.
+       33 min 26 s in four runs since, so at times above the 30 minutes that CI aims at. The runs keep
+       all eight cores busy (244 min of run time in 31 min in the first such run), and a whole-circuit
+       run beside seven others takes about twice its time alone.
        Each bench timed alone at its slowest corner (one job, `signoff sim`, figures before and after
        in the design notes), times the runs of a whole sign-off:
 
@@ -185,8 +186,9 @@ First review
             -
             - 172
 
-       That is about 30 min on 8 cores before and 22 min after, estimated; no whole sign-off run has
-       been made on the new benches yet.
+       That is about 30 min on 8 cores before and 22 min after, estimated. The first whole run on the
+       new benches, with ten more wake-up runs for the middle-load rows, took 24 min 15 s (CI on a fresh
+       clone at f44f810, 2026-12-26).
    * - R10
      - The pass device's off-leakage at ff, 125 C, 1.98 V may reach 2 to 10 uA against the 5 uA stretch
        row.
