@@ -129,7 +129,12 @@ segment over 1 to 10 kHz), so the divider's noise is not simulated; a hand estim
 0.5 pF hold capacitor's kT/C, 91 uV rms, against 8 mV of trip spread) stands in, and the item is open
 (review:pgood_divider_xhigh_po_noise).
 
-The macro's other open items, each with its best figure, are in signoff/pending, which CI prints.
+The macro's other open items, each with its best figure, are in signoff/pending, which CI prints. The
+load steps, the supply rejection at 10 kHz and the headroom rows are the ones a user meets first. A first
+cut of the loop's third plan (spike detectors on PG, the copy held at the pass device's VSD) met most of
+them at the corners it was run at, but broke the wake-up at ss, -40 C and at ff, 125 C, 50 uA, so it is not
+in the design; the design notes ("The loop's third plan: a first integrated cut, not in the design") give
+its figures and what is left to mend.
 
 signoff's row lines and the run's table say "on the schematic" for a bench that ran the drawn leaves from
 their extraction; the netlist column above reads the run's netlists and names those leaves.
