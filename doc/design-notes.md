@@ -694,18 +694,18 @@ The circuits, in short:
 
 What each half gave:
 
-| figure (row) | cells in the design (last CI) | the copy and compensation, extracted | with the detectors too, schematic |
+| figure (row) | cells in the design (last CI) | the copy and compensation, extracted | with the detectors too |
 |---|---|---|---|
 | psrr_10k at 5 mA, dB (35) | 1.0 ss_cold, 21.8 to 26.8 elsewhere | 26.8 ss_cold, 44.7 to 62.1 elsewhere | not run |
 | cs_headroom at ss_cold, mV (30) | -69.5 | +59.2 | not run |
 | tail's headroom at ss_cold, mV (30) | in triode | +129 | not run |
-| worst phase margin, deg (45) | 49.56 | 47.0 (ss_cold, 200 uA) | detector loop at its working point 0.3 to 34 from 50 uA to 1 mA |
+| worst phase margin, deg (45) | 49.56 | 47.0 (ss_cold, 200 uA) | detector loop at its working point 0.3 to 34 from 50 uA to 1 mA (schematic) |
 | iq at tt, uA (150) | 107.7 | 75.1 | 75.1 |
-| load step 0.5 to 5 mA, mV / us (300 / 3) | 651 / 4.89 tt, up to 1108 at ss_hot | not run | 159 / 2.06 tt, 176 / 2.30 ss_hot, 147 / 2.03 ff_hot, no figure at ss_cold |
-| load step 50 uA to 5 mA, mV / us (300 / 3) | 1154 / 5.61 tt | not run | 180 / 3.02 tt, 201 / 4.11 ss_hot, 177 / 6.08 ff_hot |
-| wake-up peak at ss_cold, 50 uA, V (1.26) | 1.199 | 1.521 | 1.568 |
-| wake-up at ss_cold, 0.5 mA | peak 1.333 V | peak 1.595 V, PGOOD at 0.184 V | VOUT stays at 0.80 V, no regulation |
-| wake-up at ff_hot, 50 uA | peak 1.234 V, 17.7 us | VOUT 1.316 V at 40 us, no figure | VOUT 1.338 V at 40 us, no figure |
+| load step 0.5 to 5 mA, mV / us (300 / 3) | 651 / 4.89 tt, up to 1108 at ss_hot | not run | 159 / 2.06 tt, 176 / 2.30 ss_hot, 147 / 2.03 ff_hot, no figure at ss_cold (schematic; ss_hot and ff_hot on earlier versions of the detector cell) |
+| load step 50 uA to 5 mA, mV / us (300 / 3) | 1154 / 5.61 tt | not run | 180 / 3.02 tt, 201 / 4.11 ss_hot, 177 / 6.08 ff_hot (as above) |
+| wake-up peak at ss_cold, 50 uA, V (1.26) | 1.199 | 1.521 | 1.568 (extracted) |
+| wake-up at ss_cold, 0.5 mA | peak 1.330 V | peak 1.595 V, PGOOD at 0.184 V | VOUT at 0.80 V at 40 us, no regulation (extracted) |
+| wake-up at ff_hot, 50 uA | peak 1.234 V, 17.7 us | VOUT 1.316 V at 40 us, no figure (schematic) | VOUT 1.338 V at 40 us, no figure (extracted) |
 
 The load steps show what the plan promised: the dip falls from 651 to 159 mV at tt, within the 240 mV
 budget at the three corners run, and the main step settles within 3 us there. The supply rejection rises
