@@ -212,7 +212,8 @@ def characteristics(run, root, specs, corners, pending):
         limit, _, unit, _, table_status = figures_of[spec["about"]]
         bench = spec["figure"].split(".", 1)[0]
 
-        said = results_table.verdict(status, reason, spec.get("stretch", False))
+        said = results_table.with_crossings(name, results_table.verdict(status, reason, spec.get("stretch", False)),
+                                            spec, corners, [key for key, _ in pending])
         key = ("stretch:" if spec.get("stretch") else "ldo:spec:") + name
         if said.startswith(("pending", "missed")) and (key in reasons or reason):
             said += ": " + best_figure(reasons.get(key, reason))
@@ -409,6 +410,9 @@ VFB is tied to VREF and PGOOD is low. After EN rises, the sequencer counts clock
 
 The staircase starts from wherever VOUT stands, with no reference ramp, and each stair stops short of
 1.2 V by twice its own size. The highest VOUT during wake-up is given by the wakeup_overshoot row below.
+The wake-up fails the 1.26 V limit at ss_cold from about 0.15 to 0.5 mA, with peaks higher than at 0.5 mA, and at
+VIN 1.98 V, -40 C on slow transistors from 0.1 to 1 mA, because VOUT rings for a few clock periods as the
+loop closes (row wakeup_overshoot_midload, open).
 
 The PGOOD comparator compares a tap of VOUT (0.6/1.104 of it) with VREF on each falling CLK edge and
 holds its decision in a latch. PGOOD falls on the clock edge that samples the fourth low decision in a
@@ -426,7 +430,7 @@ PINS = """\
 | VREF | input | 0.600 V | the chip's reference; VOUT = 2 x VREF |
 | CLK | input | VIN logic, 1 MHz | clocks the SC divider, the sequencer and the PGOOD comparator |
 | EN | input | VIN logic, asynchronous | low: power-down and the sequencer's reset, PGOOD low at once |
-| PGOOD | output | VIN logic | high once VOUT is in regulation, low after four consecutive low decisions |
+| PGOOD | output | VIN logic | high once VOUT is in regulation, low after four consecutive low decisions; during the open wake-up ringing at ss_cold (row wakeup_overshoot_midload) it can rise before VOUT is in regulation |
 
 ## Conditions of use
 

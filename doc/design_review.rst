@@ -525,3 +525,9 @@ project's benches on the schematic at single corners and a waveform probe at ss_
      - low
      - Series units in the cut. ldo_bias's XM1 is listed.
      - a bare ngspice run of the device (Pclm not positive at tt); listed.
+   * - C8
+     - Reported after this review: C1's ringing exceeds 1.26 V at ss_cold from about 0.15 to 0.5 mA, and
+       at ss, 1.98 V, -40 C from 0.1 to 1 mA; PGOOD can rise during it.
+     - high
+     - As C1.
+     - listed (wakeup_overshoot_midload).

@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 import zlib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -145,6 +146,23 @@ class Pending(Case):
 
     def test_stretch_row_carries_its_best_figure(self):
         self.assertEqual(self.cells("powerdown_current")[9], "missed (stretch row): 51.1 uA at ff_cold against 5")
+
+    def test_met_row_names_the_crossing_its_open_item_misses(self):
+        crossing = {"review:crossing_test": ("pgood_threshold", "ss, 1.98 V, 125 C")}
+        with mock.patch.dict(datasheet.results_table.CROSSINGS, crossing, clear=True):
+            self.assertEqual(self.cells("pgood_threshold")[9], "met")
+            self.write(self.read("signoff", "pending") + "review:crossing_test  ss, 1.98 V, 125 C: missed there\n",
+                       "signoff", "pending")
+            self.assertEqual(self.cells("pgood_threshold")[9],
+                             "met at the three sign-off corners and missed at ss, 1.98 V, 125 C "
+                             "(open item crossing_test)")
+
+    def test_phase_margin_names_the_crossing_x1_while_it_is_open(self):
+        self.write(self.read("signoff", "pending") + "review:crossing_X1_ss_1v98  ss, 1.98 V, -40 C: 40.3 degrees\n",
+                   "signoff", "pending")
+        self.assertEqual([self.cells("phase_margin", i)[9] for i in (0, 1)],
+                         ["met at the three sign-off corners and missed at ss, 1.98 V, -40 C "
+                          "(open item crossing_X1_ss_1v98)"] * 2)
 
     def test_garbled_pending_fails(self):
         pending = self.read("signoff", "pending")

@@ -6,6 +6,7 @@ import os
 import shutil
 import tempfile
 import unittest
+from unittest import mock
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASE = os.path.join(HERE, "cases", "results_table")
@@ -90,6 +91,26 @@ class ResultsTable(unittest.TestCase):
             0, "stretch row pgood_drop_fast, missed on the schematic: 1.5 us (at most 1) at ss_hot"))
         self.assertEqual(self.line("pgood_drop_fast"),
                          "| pgood_drop_fast | at most 1 | 1.5 | us | ss_hot | schematic | missed (stretch row) |")
+
+    def test_met_row_names_the_crossing_its_open_item_misses(self):
+        crossing = {"review:crossing_test": ("pgood_threshold", "ss, 1.98 V, 125 C"),
+                    "review:crossing_tap": ("pgood_tap", "ff, 1.62 V, -40 C")}
+        met = "| pgood_threshold | at least 1.08, at most 1.128 | 1.098 | V | ss_hot | schematic | "
+        with mock.patch.dict(results_table.CROSSINGS, crossing, clear=True):
+            # the items not yet open: the verdicts as the report gives them
+            self.assertEqual(self.line("pgood_threshold"), met + "met |")
+            with open(os.path.join(self.root, "signoff", "pending"), "a") as f:
+                f.write("review:crossing_test   ss, 1.98 V, 125 C: missed there\n"
+                        "review:crossing_tap    ff, 1.62 V, -40 C: missed there\n")
+            self.assertEqual(self.line("pgood_threshold"),
+                             met + "met at the three sign-off corners and missed at ss, 1.98 V, 125 C "
+                             "(open item crossing_test) |")
+            # a row that is not met keeps its verdict
+            self.assertTrue(self.line("pgood_tap").endswith("| FAILED, not listed |"))
+
+    def test_missing_open_items_fail(self):
+        os.remove(os.path.join(self.root, "signoff", "pending"))
+        self.assertFails()
 
     def assertFails(self):
         with self.assertRaises(SystemExit) as stop:

@@ -40,7 +40,7 @@ compensation loop's crossover in step with the main loop's (design notes, "The l
 | VREF | input | 0.600 V | the chip's reference; VOUT = 2 x VREF by a capacitor ratio |
 | CLK | input | VIN logic, 1 MHz | clocks the SC divider, the sequencer and the PGOOD comparator; must run while EN is high |
 | EN | input | VIN logic, asynchronous | low: power-down and the sequencer's reset, PGOOD low at once; keep low until VIN is up |
-| PGOOD | output | VIN logic | high once VOUT is in regulation; low after four consecutive low decisions of the comparator |
+| PGOOD | output | VIN logic | high once VOUT is in regulation; low after four consecutive low decisions of the comparator; during the open wake-up ringing at ss_cold (open item wakeup_overshoot_midload) it can rise before VOUT is in regulation |
 
 ## Results
 

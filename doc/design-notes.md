@@ -741,3 +741,35 @@ These are the third plan's first recorded attempt at the load-step, supply-rejec
 the attempts of the earlier plans are in the notes above. The next step is a reviewed change of the
 loop's entry (a tracking preset of CSO or PG), a later release of the detectors with a hand-over bounded
 by the amplifier's own current, and a detector lead that holds 45 degrees at light load.
+
+## Wake-up ringing beyond 0.5 mA at ss, -40 C
+The open item for the wake-up at middle loads said "1.196 to 1.201 V at every other corner and load",
+but the wakeup bench runs 50 uA, 0.5, 2 and 5 mA only, so that claim covered loads that no run had
+visited. Runs reported with this fault, and not repeated here, visited them: the whole macro on
+transistors with the sequencer in d_cosim, ldo_ota and ldo_scnet extracted, VREF 0.6 V through 10 kohm,
+CLK 1 MHz, 100 pF and a current-sink load, outside the project's benches:
+
+- In the wakeup bench's own conditions at ss_cold, 0.28 mA: peak 1.455 V. VOUT rings between about 0 and
+  1.42 V from 10.5 to 12.5 us, PGOOD rises at 12.5 us with VOUT at 0.75 V, and VOUT settles to 1.197 V.
+- With EN 20 ns after a rising CLK edge at ss_cold: 1.362 V at 0.15 mA, 1.445 V at 0.2, 1.468 V at 0.28,
+  1.441 V at 0.35, 1.401 V at 0.42, 1.345 V at 0.5 (the wakeup bench gives 1.330 V), 1.234 V at 0.7,
+  1.198 V at 0.1 and at 1 mA.
+- At VIN 1.98 V, -40 C, ss with res and cap high: above 1.26 V at every load from 0.1 to 1 mA, 1.666 V at
+  0.28 mA. At 0.5 mA (1.569 V) VOUT swings between 0.02 and 1.54 V for three clock periods, and the
+  compensation node inside ldo_ota goes about 0.79 V below VSS.
+- At ss_cold with 0.15 to 0.35 mA PGOOD rises on a peak of the ringing with VOUT at 0.67 to 0.86 V, and
+  stays high through the rest of it, since four low decisions in a row never come. The 92% trip and the
+  drop within 5 us still hold there.
+- At ss, 1.98 V, -40 C, res and cap high the phase margin is 40.5 degrees at 0.2 mA and 42.9 degrees at
+  0.5 mA (.ac with each SC resistor as its R_eq, drawn leaves extracted, the least over breaks at the
+  amplifier's input, the pass gate and the pass device's drain).
+
+Cause: the one of the design review's C1. The loop comes in with the CS stage's output slewing from VIN
+and the pass device switching on late and hard, so VOUT rings for a few clock periods as the loop closes;
+the middle loads are where the pass device's late turn-on meets too little load to damp it. Fix: none
+built; a preset that tracks the pass device's threshold stands as the step to be reviewed (the third plan's
+first cut, above). The documents now say so: the open item wakeup_overshoot_midload keeps its own figure
+(1.330 V, wakeup bench) and names the loads and crossing above in words; the pin tables say that PGOOD can
+rise during the open ringing at ss_cold; and the phase_margin row's status says met at the five sign-off
+corners and missed at ss, 1.98 V, -40 C, whose open item now names 0.5 mA beside 200 uA. No cell or bench
+changed.
