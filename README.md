@@ -66,7 +66,7 @@ named under it; do not edit it by hand.
 | vout_mismatch | at least 1.164, at most 1.236 | 1.1805 | V | ss_hot iload=0.005 sample 22 | schematic, ldo_ota and ldo_scnet extracted | met |
 | load_step_dv | at most 300 | 1107.9 | mV | ss_hot | schematic, ldo_ota and ldo_scnet extracted | pending |
 | load_step_settle | at most 3 |  | us | no figure at ss_cold | - | pending |
-| phase_margin | at least 45 | 49.556 | deg | ss_cold iload=0.0002 | schematic, ldo_ota and ldo_scnet extracted | met |
+| phase_margin | at least 45 | 49.556 | deg | ss_cold iload=0.0002 | schematic, ldo_ota and ldo_scnet extracted | met at the five sign-off corners and missed at ss, 1.98 V, -40 C (open item crossing_X1_ss_1v98) |
 | psrr_10k | at least 35 | 1.0169 | dB | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | pending |
 | clock_ripple | at most 5 | 2.0505 | mV | ss_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_time | at most 20 | 19.056 | us | ss_cold iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
@@ -102,7 +102,7 @@ named under it; do not edit it by hand.
 | wakeup_crowbar | at most 0.5 | 0.15981 | mA | ff_hot iload=0.005 | schematic, ldo_ota and ldo_scnet extracted | met |
 | wakeup_pass_off | at most 0.4 | 0.34093 | V | ff_hot iload=5e-05 | schematic, ldo_ota and ldo_scnet extracted | met |
 
-Made by `.ci/run` (which calls `make test`) on a fresh clone at commit f44f810, 2026-12-26 04:18 UTC; CI's total time was 24 min 15 s.
+Made by `.ci/run` (which calls `make test`) on a fresh clone at commit 9aeb893, 2026-12-26 13:10 UTC; CI's total time was 23 min 48 s.
 
 <!-- end of results -->
 
