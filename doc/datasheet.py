@@ -112,24 +112,14 @@ def printed_values(run, spec, corners, missing):
 
 def read_pending(root, specs):
     """signoff/pending as [(key, reason)]; a key that names a row names one of the table's."""
-    path = os.path.join(root, "signoff", "pending")
-    if not os.path.exists(path):
-        fail("signoff/pending is missing")
     rows = {spec["name"]: spec for spec in specs}
-    items = []
-    with open(path) as f:
-        for line in f:
-            if not line.strip() or line.startswith("#"):
-                continue
-            parts = line.split(None, 1)
-            if len(parts) != 2:
-                fail(f"a line of signoff/pending has no reason: {line.strip()}")
-            key, reason = parts[0], parts[1].strip()
-            row = re.fullmatch(r"(ldo:spec:|stretch:)(\S+)", key)
-            if row and (row.group(2) not in rows
-                        or (row.group(1) == "stretch:") != rows[row.group(2)].get("stretch", False)):
-                fail(f"signoff/pending names no such row: {key}")
-            items.append((key, reason))
+    items = results_table.read_open_items(root)
+    for key, _ in items:
+        row = re.fullmatch(r"(ldo:spec:|stretch:)(\S+)", key)
+        if row and (row.group(2) not in rows
+                    or (row.group(1) == "stretch:") != rows[row.group(2)].get("stretch", False)):
+            fail(f"signoff/pending names no such row: {key}")
+    results_table.check_crossings(specs, items)
     return items
 
 

@@ -2,9 +2,10 @@
 """Regenerate the README's results table from the last whole sign-off run.
 
 Reads the run's report (report.json, for each row's and goal's verdict), its spec/table.md (for the
-figures), and the rows and goals of signoff/ldo.toml and the limits it includes; writes the table
-between the README's results markers. A row that some runs left without a figure shows no worst,
-and names those runs. Usage: python3 doc/results_table.py [CI_LOG]
+figures), the rows and goals of signoff/ldo.toml and the limits it includes, and the open items'
+keys in signoff/pending; writes the table between the README's results markers. A row that some runs
+left without a figure shows no worst, and names those runs. A met row that an open item finds missed at
+a crossing of the ranges (CROSSINGS) says where. Usage: python3 doc/results_table.py [CI_LOG]
 """
 import datetime
 import json
@@ -155,13 +156,36 @@ def verdict(status, pending, stretch):
     fail(f"unknown verdict '{status}' in the report")
 
 
-def pending_keys(root):
-    """The keys of the open items in signoff/pending."""
+def read_open_items(root):
+    """signoff/pending as [(key, reason)]."""
     path = os.path.join(root, "signoff", "pending")
     if not os.path.exists(path):
         fail("signoff/pending is missing")
+    items = []
     with open(path) as f:
-        return [line.split(None, 1)[0] for line in f if line.strip() and not line.startswith("#")]
+        for line in f:
+            if not line.strip() or line.startswith("#"):
+                continue
+            parts = line.split(None, 1)
+            if len(parts) != 2:
+                fail(f"a line of signoff/pending has no reason: {line.strip()}")
+            items.append((parts[0], parts[1].strip()))
+    return items
+
+
+def check_crossings(specs, items):
+    """Every open crossing item is one of CROSSINGS, names a row of the table, and its reason begins with
+    the crossing that the row's status will name; so a renamed item or row cannot drop the status."""
+    names = {spec["name"] for spec in specs}
+    for key, reason in items:
+        if key.startswith("review:crossing_") and key not in CROSSINGS:
+            fail(f"open item {key} is a crossing that doc/results_table.py's CROSSINGS does not give a row")
+        if key in CROSSINGS:
+            row, where = CROSSINGS[key]
+            if row not in names:
+                fail(f"open item {key} is given row {row}, which the table does not have")
+            if not (reason.startswith(where) and reason[len(where):len(where) + 1] in (",", ":")):
+                fail(f"open item {key} does not begin with its crossing '{where}'")
 
 
 def with_crossings(name, said, spec, corners, keys):
@@ -218,7 +242,9 @@ def table(run, root):
     specs, goals, corners = configuration(root)
     rows, goal_verdicts, figures = read_report(run)
     figures_of = read_table(run)
-    keys = pending_keys(root)
+    items = read_open_items(root)
+    check_crossings(specs, items)
+    keys = [key for key, _ in items]
     out = ["| row | limit | worst | unit | where | netlist | status |", "|---|---|---|---|---|---|---|"]
     for spec in specs:
         name = spec["name"]

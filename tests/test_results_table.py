@@ -108,6 +108,21 @@ class ResultsTable(unittest.TestCase):
             # a row that is not met keeps its verdict
             self.assertTrue(self.line("pgood_tap").endswith("| FAILED, not listed |"))
 
+    def test_crossing_that_cannot_name_its_row_fails(self):
+        pending = os.path.join(self.root, "signoff", "pending")
+        with open(pending) as f:
+            text = f.read()
+        crossing = {"review:crossing_test": ("pgood_threshold", "ss, 1.98 V, 125 C")}
+        for crossings, line in (
+                (crossing, "review:crossing_renamed  ss, 1.98 V, 125 C: an item CROSSINGS does not know\n"),
+                (crossing, "review:crossing_test  ff, 1.62 V, -40 C: another crossing than the status names\n"),
+                ({"review:crossing_test": ("no_such_row", "ss, 1.98 V, 125 C")},
+                 "review:crossing_test  ss, 1.98 V, 125 C: a row the table does not have\n")):
+            with open(pending, "w") as f:
+                f.write(text + line)
+            with mock.patch.dict(results_table.CROSSINGS, crossings, clear=True):
+                self.assertFails()
+
     def test_missing_open_items_fail(self):
         os.remove(os.path.join(self.root, "signoff", "pending"))
         self.assertFails()

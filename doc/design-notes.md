@@ -765,8 +765,8 @@ CLK 1 MHz, 100 pF and a current-sink load, outside the project's benches:
   amplifier's input, the pass gate and the pass device's drain).
 
 Cause: the one of the design review's C1. The loop comes in with the CS stage's output slewing from VIN
-and the pass device switching on late and hard, so VOUT rings for a few clock periods as the loop closes;
-the middle loads are where the pass device's late turn-on meets too little load to damp it. Fix: none
+and the pass device switching on late and hard, so VOUT rings for a few clock periods as the loop closes.
+Why the ringing is worst at middle loads, and not at 50 uA or 1 mA, was not analysed here. Fix: none
 built; a preset that tracks the pass device's threshold stands as the step to be reviewed (the third plan's
 first cut, above). The documents now say so: the open item wakeup_overshoot_midload keeps its own figure
 (1.330 V, wakeup bench) and names the loads and crossing above in words; the pin tables say that PGOOD can
